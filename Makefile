@@ -1,0 +1,26 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist channel blocks lane test signoff clean
+
+all: netlist channel
+
+# XSCHEM NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+# CHANNEL MODEL
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: autswing/channel.py
+	@mkdir -p build/channel
+	$(PYTHON) -m autswing.channel --spice $@
