@@ -5,6 +5,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist channel blocks lane test signoff clean
 
+CORNER ?= tt_25C_1v80
+
 all: netlist channel
 
 # XSCHEM NETLISTS
@@ -24,3 +26,18 @@ channel: build/channel/channel.spice
 build/channel/channel.spice: autswing/channel.py
 	@mkdir -p build/channel
 	$(PYTHON) -m autswing.channel --spice $@
+
+# BENCHES AT ONE CORNER
+blocks: all
+	signoff sim signoff/autswing.toml blocks --corner $(CORNER)
+
+lane: all
+	signoff sim signoff/autswing.toml lane --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/autswing.toml
+
+signoff: all
+	signoff run signoff/autswing.toml

@@ -69,7 +69,7 @@ def check_log(text, may_fail=()):
                 raise DeckError(f"ngspice: {line.strip()}")
 
 
-def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOUT):
+def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOUT, extra=None):
     """Run DECK in FOLDER with the given model header and cell netlists; return its figures."""
     deck = Path(deck)
     folder = Path(folder)
@@ -80,6 +80,8 @@ def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOU
     with open(folder / "cells.spice", "w") as handle:
         for path in netlists:
             handle.write(f".include {Path(path).resolve()}\n")
+    for name, content in (extra or {}).items():
+        (folder / name).write_text(content)
     text = substitute(deck.read_text(), params or {})
     (folder / deck.name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")

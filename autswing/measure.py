@@ -34,22 +34,26 @@ def read_wrdata(path, names):
 
 
 # BIT COMPARE
-def compare_bits(sent, received, max_latency, min_compared=1):
-    """Errors of RECEIVED against SENT delayed by the latency (0..MAX_LATENCY bits) that fits best.
+def compare_bits(sent, received, max_latency, min_compared=1, min_latency=0):
+    """Errors of RECEIVED against SENT at the latency in MIN_LATENCY..MAX_LATENCY that fits best.
 
-    received[k] is compared with sent[k - latency]; returns (errors, compared, latency).
+    received[k] is compared with sent[k - latency]; a negative latency means that the received
+    bits start later in the stream than the sent ones. The fewest errors win, then the most bits
+    compared. Returns (errors, compared, latency).
     """
     sent = [int(bit) for bit in sent]
     received = [int(bit) for bit in received]
     if any(bit not in (0, 1) for bit in sent + received):
         raise MeasureError("bits must be 0 or 1")
     best = None
-    for latency in range(max_latency + 1):
-        compared = min(len(received) - latency, len(sent))
+    for latency in range(min_latency, max_latency + 1):
+        first = max(0, latency)
+        last = min(len(received), len(sent) + latency)
+        compared = last - first
         if compared < min_compared:
             continue
-        errors = sum(received[latency + index] != sent[index] for index in range(compared))
-        if best is None or errors < best[0]:
+        errors = sum(received[index] != sent[index - latency] for index in range(first, last))
+        if best is None or (errors, -compared) < (best[0], -best[1]):
             best = (errors, compared, latency)
     if best is None:
         raise MeasureError(f"fewer than {min_compared} bits to compare at any latency")
@@ -58,11 +62,7 @@ def compare_bits(sent, received, max_latency, min_compared=1):
 
 def align(received, sent, max_offset, min_compared=8):
     """Offset o in -MAX_OFFSET..MAX_OFFSET that best matches received[k] with sent[k + o]."""
-    ahead = compare_bits(received, sent, max_offset, min_compared)
-    behind = compare_bits(sent, received, max_offset, min_compared)
-    if ahead[0] <= behind[0]:
-        return ahead[2]
-    return -behind[2]
+    return -compare_bits(sent, received, max_offset, min_compared, -max_offset)[2]
 
 
 def sample_bits(time, value, instants, threshold):
@@ -96,8 +96,8 @@ def eye(time, value, ui, start, stop, sent, max_latency, bins=100):
     (lowest one less highest zero) at the best phase, negative where the eye is shut; width is
     the unit interval less the spread of the zero crossings, in UI. MAX_LATENCY bounds the
     offset, either way, between the window's first slot and the sent bit it carries.
-    Returns (height, width_ui, centre_phase): the centre is the middle of the phases whose
-    opening is within 10% of the best, in seconds after the mean crossing.
+    Returns (height, width_ui, centre): the centre is an instant in the middle of the phases
+    whose opening is within 10% of the best.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -136,7 +136,7 @@ def eye(time, value, ui, start, stop, sent, max_latency, bins=100):
         first -= 1
     while last < bins - 1 and near_top[last + 1]:
         last += 1
-    return float(opening[best]), float(width), float((phases[first] + phases[last]) / 2)
+    return float(opening[best]), float(width), float(origin + (phases[first] + phases[last]) / 2)
 
 
 # FAR-END LEVELS

@@ -63,10 +63,10 @@ def test_prbs7_period_and_balance():
 def test_eye_of_clean_nrz():
     bits = prbs(7, 127)
     time, value = nrz(bits, 0.040, 60e-12)
-    height, width, phase = measure.eye(time, value, UI, 4 * UI, 120 * UI, bits, 8)
+    height, width, centre = measure.eye(time, value, UI, 4 * UI, 120 * UI, bits, 8)
     assert height == pytest.approx(0.080, rel=0.02)
     assert width == pytest.approx(1.0, abs=0.01)
-    assert 0.35 * UI < phase < 0.65 * UI
+    assert 0.45 * UI < centre % UI < 0.55 * UI
 
 
 def test_eye_width_follows_crossing_spread():
@@ -147,3 +147,10 @@ def test_wrdata_reader(tmp_path):
     garbled.write_text("0 1 0 two\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(garbled, ["a", "b"])
+
+
+def test_compare_received_starting_late():
+    sent = prbs(7, 200)
+    received = sent[30:180]
+    received[77] ^= 1
+    assert measure.compare_bits(sent, received, 40, min_compared=100, min_latency=-40) == (1, 150, -30)

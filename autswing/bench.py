@@ -1,0 +1,396 @@
+"""The blocks and lane benches: trims, block figures and the transistor lane at one corner."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, deck, measure
+from .prbs import prbs
+
+ROOT = corners.ROOT
+BENCH = ROOT / "bench"
+UI = 500e-12
+WORD = 8 * UI
+SOURCE_EDGE = 40e-12
+TERM_TARGET = 100.0
+SWING_TARGET = 80.0
+TRIM_MID = 32
+BIT_RATE = 2e9
+
+# TX PHASES
+# ck1g rises on whole nanoseconds, ck500 edges sit on ck1g falling edges and ck250 edges on
+# ck500 falling edges; each complement is the inverse. Name, period and first rising edge.
+PHASES = (("ck1g", 1e-9, 1.0e-9), ("ck500", 2e-9, 1.5e-9), ("ck250", 4e-9, 2.5e-9))
+# Words change 1 ns after a ck250 falling edge. The aggressor's edges fall about half a UI
+# after the victim's, where its near-end crosstalk lands in the middle of the victim's eye.
+WORD_LAUNCH = 1.5e-9
+AGGRESSOR_LAUNCH = 0.4e-9
+
+# LANE RUNS
+# The transient starts from the operating point; the first 8 ns are preamble.
+PATHS_WORDS = 3
+PATHS_SETTLE = 5e-9
+LANE_BITS = 176
+EYE_START = 8e-9
+EYE_LATENCY = 96
+COMPARE_START = 8e-9
+MAX_LATENCY = 64
+# A 25 ps step bound keeps the data edges resolved by the error control at a quarter of
+# the cost of 2 ps.
+TRAN_STEP = 25e-12
+# The deserialiser's words are read at the falling edge of its lane clock, as rx_gearbox
+# takes them.
+SAMPLE_EDGE = -1
+SAMPLE_DELAY = 0.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Context:
+    corner: str
+    process: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlists: list
+
+    def run(self, bench, tag, params=None, may_fail=()):
+        try:
+            return deck.run(BENCH / bench, self.folder / tag, self.header, self.netlists, params, may_fail)
+        except deck.DeckError as error:
+            raise BenchError(f"{tag}: {error}") from error
+
+
+def context(corner_name):
+    """Sign-off's header and cells when run by signoff, else our own for a design run."""
+    levels = deck.levels()
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return Context(name, os.environ["SIGNOFF_PROCESS"], vdd, folder, Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])] + levels)
+    folder = ROOT / "build" / "dev" / "bench" / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(corner_name))
+    entry = corners.corner(corner_name)
+    return Context(corner_name, entry["process"], entry["vdd"], folder, header, deck.leaf_netlists() + levels)
+
+
+def need(found, name, tag):
+    if name not in found:
+        raise BenchError(f"{tag}: the deck printed no figure {name}")
+    return found[name]
+
+
+# TRIMS
+def trim_termination(ctx):
+    found = ctx.run("rx_term.sp", "term")
+    ohms = [need(found, f"r_diff_code{code}", "term") for code in range(8)]
+    code = measure.nearest(ohms, TERM_TARGET)
+    return code, ohms[code]
+
+
+def trim_swing(ctx, term_code):
+    """DAC code nearest the target swing: two codes give the slope, then the neighbours of the
+    estimate are simulated (the swing rises with the code)."""
+    found = {}
+
+    def swing_at(code):
+        if code not in found:
+            found[code] = ctx.run("swing.sp", f"swing{code}", {"term_code": term_code, "dac_code": code})
+            need(found[code], "swing_mv", "swing")
+        return found[code]["swing_mv"]
+
+    low, high = swing_at(8), swing_at(24)
+    if high <= low:
+        raise BenchError(f"swing: {low:.1f} mV at code 8 and {high:.1f} mV at code 24 do not rise")
+    estimate = min(31, max(0, round(8 + (SWING_TARGET - low) * 16 / (high - low))))
+    candidates = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 31]
+    swings = [swing_at(code) for code in candidates]
+    code = candidates[measure.nearest(swings, SWING_TARGET)]
+    if code in (candidates[0], candidates[-1]) and 0 < code < 31:
+        step = -1 if code == candidates[0] else 1
+        while 0 <= code + step <= 31 and abs(swing_at(code + step) - SWING_TARGET) < abs(swing_at(code) - SWING_TARGET):
+            code += step
+    figures = found[code]
+    return code, figures["swing_mv"], need(figures, "common_mode_mv", "swing"), need(figures, "near_common_mode_mv", "swing")
+
+
+# DELAY LINE
+def delay_line(ctx):
+    found = ctx.run("rx_delay.sp", "delay")
+    return [need(found, f"delay_ps_{code:02d}", "delay") * 1e-12 for code in range(64)]
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+# LANE STIMULUS
+@dataclass
+class Codes:
+    term: int
+    dac: int
+    delay: int
+    trim_even: int = TRIM_MID
+    trim_odd: int = TRIM_MID
+
+
+def clock_sources(vdd):
+    """The six TX phases and their complements through 50 ohm, as the serializer needs them."""
+    lines = []
+    for name, period, rise in PHASES:
+        half = period / 2 - SOURCE_EDGE
+        for suffix, offset in (("", 0.0), ("b", period / 2)):
+            node = f"{name}{suffix}"
+            start = (rise + offset - SOURCE_EDGE / 2) % period
+            lines.append(
+                f"v{node} {node}_s 0 pulse(0 {vdd} {start:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {half:.4e} {period:.4e})"
+            )
+            lines.append(f"r{node} {node}_s {node} 50")
+    return lines
+
+
+def pwl(name, node, bits, period, start, vdd):
+    """Bit source through 50 ohm: bit k from START + k PERIOD, bit 0 from time zero."""
+    points = [(0.0, vdd * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            instant = start + index * period - SOURCE_EDGE / 2
+            points.append((instant, vdd * bits[index - 1]))
+            points.append((instant + SOURCE_EDGE, vdd * bits[index]))
+    body = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
+    return [f"v{name} {node}_s 0 pwl({body})", f"r{name} {node}_s {node} 50"]
+
+
+def static_bits(prefix, value, width, vdd):
+    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * bit:.4g}" for index, bit in enumerate(bits_of(value, width))]
+
+
+def stimulus(ctx, serial, aggressor, codes, stop, reset_release=2e-9):
+    """Bench sources of the lane deck: clocks, parallel data, aggressor, codes and reset."""
+    vdd = ctx.vdd
+    lines = clock_sources(vdd)
+    words = len(serial) // 8
+    for lane in range(8):
+        lane_bits = [serial[8 * word + lane] for word in range(words)]
+        lines += pwl(f"d{lane}", f"d{lane}", lane_bits, WORD, WORD_LAUNCH, vdd)
+    lines += pwl("agd", "agd", aggressor, UI, AGGRESSOR_LAUNCH, vdd)
+    lines += static_bits("c", codes.dac, 5, vdd)
+    lines += static_bits("t", codes.term, 3, vdd)
+    lines += static_bits("te", codes.trim_even, 6, vdd)
+    lines += static_bits("to", codes.trim_odd, 6, vdd)
+    lines += static_bits("dc", codes.delay, 6, vdd)
+    lines.append(f"vrst rst_s 0 pwl(0 {vdd} {reset_release:.3e} {vdd} {reset_release + SOURCE_EDGE:.3e} 0)")
+    lines.append("rrst rst_s rst 50")
+    lines.append(f".tran {TRAN_STEP:.3e} {stop:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_lane(ctx, tag, serial, aggressor, codes, stop):
+    text = stimulus(ctx, serial, aggressor, codes, stop)
+    try:
+        deck.run(BENCH / "lane.sp", ctx.folder / tag, ctx.header, ctx.netlists, extra={"stimulus.spice": text})
+    except deck.DeckError as error:
+        raise BenchError(f"{tag}: {error}") from error
+    waves = measure.read_wrdata(ctx.folder / tag / "waves.txt", WAVES)
+    supplies = measure.read_wrdata(ctx.folder / tag / "supplies.txt", SUPPLIES)
+    return waves, supplies
+
+
+WAVES = ["pad", "slicer", "cka", "ckb", "ck250", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "ck1g", "near", "fp", "fn"]
+SUPPLIES = ["vtx", "vck", "vrx", "vcl"]
+SUPPLY_WEIGHTS = {"vcl": 1 / 8}
+
+
+# LANE ANALYSIS
+def received_bits(waves, vdd, start):
+    """Deserialiser words read at the lane clock edges after START, serialised with q0 first."""
+    edges = measure.crossings(waves["time"], waves["ck250"], vdd / 2, SAMPLE_EDGE)
+    edges = edges[edges > start] + SAMPLE_DELAY
+    edges = edges[edges < waves["time"][-1]]
+    bits = []
+    for instant in edges:
+        for lane in range(8):
+            bits += measure.sample_bits(waves["time"], waves[f"q{lane}"], [instant], vdd / 2)
+    return bits
+
+
+def decisions(waves, vdd, start):
+    """Decision instants of both slicers: the falling edges of their clock pins."""
+    even = measure.crossings(waves["time"], waves["ckb"], vdd / 2, -1)
+    odd = measure.crossings(waves["time"], waves["cka"], vdd / 2, -1)
+    return even[even > start], odd[odd > start]
+
+
+def supply_powers(supplies, vdd, start, stop):
+    time = supplies["time"]
+    keep = (time >= start) & (time <= stop)
+    powers = {}
+    for name in SUPPLIES:
+        average = np.trapezoid(supplies[name][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+        powers[name] = -vdd * average
+    return powers
+
+
+def centring_error(instants, centre):
+    """Worst distance of the decision instants from the eye centre, in UI (modulo one UI)."""
+    offsets = [((instant - centre + UI / 2) % UI - UI / 2) / UI for instant in instants]
+    return max(abs(offset) for offset in offsets)
+
+
+def clock_pattern(words):
+    return [bit for _ in range(words) for bit in (1, 0, 1, 0, 1, 0, 1, 0)]
+
+
+def lane_delay_code(ctx, codes, delays):
+    """Delay code that puts the slicers' decisions at the slicer-input eye centre, from a short
+    alternating-pattern run at code 0 and the delay line's own steps."""
+    words = PATHS_WORDS
+    serial = clock_pattern(words)
+    aggressor = prbs(15, 8 * words)
+    probe = Codes(codes.term, codes.dac, 0)
+    waves, _ = run_lane(ctx, "paths", serial, aggressor, probe, words * WORD)
+    start = PATHS_SETTLE
+    edges = measure.crossings(waves["time"], waves["slicer"], 0.0)
+    edges = edges[edges > start]
+    even, odd = decisions(waves, ctx.vdd, start)
+    if edges.size < 8 or even.size < 2 or odd.size < 2:
+        raise BenchError("paths: too few data crossings or clock edges at the slicers")
+    crossing = circular_mean(edges)
+    decision = circular_mean(np.concatenate([even, odd]))
+    needed = (crossing + UI / 2 - decision) % UI
+    relative = [delay - delays[0] for delay in delays]
+    return measure.centring_code(relative, needed, UI), crossing, decision
+
+
+def circular_mean(instants):
+    angle = 2 * np.pi * np.asarray(instants) / UI
+    return (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0 * UI
+
+
+def lane(ctx, codes):
+    serial = prbs(7, LANE_BITS)
+    aggressor = prbs(15, LANE_BITS + 64, seed=0x2A5F)
+    stop = LANE_BITS * UI
+    waves, supplies = run_lane(ctx, "lane", serial, aggressor, codes, stop)
+    figures = {}
+
+    received = received_bits(waves, ctx.vdd, COMPARE_START)
+    errors, compared, latency = measure.compare_bits(serial, received, MAX_LATENCY, min_compared=1)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+    figures["latency_bits"] = latency
+
+    for name, key in (("pad", "pad"), ("slicer", "slicer")):
+        height, width, centre = measure.eye(waves["time"], waves[key], UI, EYE_START, stop - 2 * UI, serial, EYE_LATENCY)
+        figures[f"{name}_eye_height_mv"] = 1000 * height
+        figures[f"{name}_eye_width_ui"] = width
+        if name == "slicer":
+            even, odd = decisions(waves, ctx.vdd, EYE_START)
+            figures["centring_error_ui"] = centring_error(np.concatenate([even, odd]), centre)
+
+    powers = supply_powers(supplies, ctx.vdd, EYE_START, stop)
+    figures["energy_pj_per_bit"] = measure.energy_per_bit(powers, BIT_RATE, SUPPLY_WEIGHTS)
+    for name, label in (("vtx", "tx"), ("vck", "tx_clock"), ("vrx", "rx"), ("vcl", "clock_lane")):
+        figures[f"energy_{label}_pj_per_bit"] = measure.energy_per_bit({name: powers[name]}, BIT_RATE, SUPPLY_WEIGHTS)
+    return figures
+
+
+# BLOCK FIGURES
+def renamed(found, tag, names):
+    """Figures of one block deck, under the names the blocks bench prints them by."""
+    return {printed: need(found, name, tag) for name, printed in names.items()}
+
+
+def block_figures(ctx, codes):
+    """The review's block benches at this corner, with the corner's trim codes."""
+    figures = {}
+    trims = {"term_code": codes.term}
+    for dac_code in (0, 31):
+        found = ctx.run("tx_bridge_loop.sp", f"loop{dac_code}", dict(trims, code=dac_code))
+        figures.update(renamed(found, f"loop{dac_code}", {
+            "cm_phase_margin_deg": f"cm_phase_margin_code{dac_code}_deg",
+            "cm_unity_hz": f"cm_unity_code{dac_code}_hz",
+            "cm_phase_margin_idle_deg": f"cm_phase_margin_idle_code{dac_code}_deg",
+        }))
+    found = ctx.run("tx_dac.sp", "dac")
+    figures.update(renamed(found, "dac", {name: name for name in (
+        "dac_lsb_pct_max", "dac_range_low_pct", "dac_range_high_pct", "dac_monotonic", "dac_power_mw")}))
+    found = ctx.run("tx_serializer.sp", "serializer")
+    figures.update(renamed(found, "serializer", {name: name for name in (
+        "serializer_errors", "serializer_bits", "clk_to_q_ps", "clk_to_q_min_ps", "clk_to_q_max_ps")}))
+    found = ctx.run("clk_buffer.sp", "clk_buffer")
+    figures.update(renamed(found, "clk_buffer", {
+        "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",
+        "clk_buffer_delay_ps": "clk_buffer_delay_ps", "power_uw": "clk_buffer_power_uw"}))
+    if ctx.process != "tt":
+        for mode, label in ((0, "idle"), (1, "data")):
+            found = ctx.run("tx_bridge_powerup.sp", f"powerup_{label}", dict(trims, code=codes.dac, mode=mode))
+            figures.update(renamed(found, f"powerup_{label}", {
+                "cm_settle_ns": f"cm_settle_{label}_ns", "cm_error_mv": f"cm_error_{label}_mv",
+                "cm_ripple_mv": f"cm_ripple_{label}_mv"}))
+    return figures
+
+
+def trims_and_delay(ctx):
+    figures = {}
+    term_code, term_ohm = trim_termination(ctx)
+    figures["term_code"] = term_code
+    figures["term_ohm"] = term_ohm
+
+    dac_code, swing, cm, near_cm = trim_swing(ctx, term_code)
+    figures["dac_code"] = dac_code
+    figures["swing_mv"] = swing
+    figures["common_mode_mv"] = cm
+    figures["near_common_mode_mv"] = near_cm
+
+    delays = delay_line(ctx)
+    largest, smallest, span = measure.delay_steps(delays)
+    figures["delay_step_max_ps"] = largest * 1e12
+    figures["delay_step_min_ps"] = smallest * 1e12
+    figures["delay_range_ps"] = span * 1e12
+    figures["delay_codes_per_ui"] = UI / (span / (len(delays) - 1))
+    return figures, Codes(term_code, dac_code, 0), delays
+
+
+def place_clock(ctx, codes, delays):
+    codes.delay, crossing, decision = lane_delay_code(ctx, codes, delays)
+    return {
+        "delay_code": codes.delay,
+        "slicer_crossing_phase_ps": crossing * 1e12,
+        "decision_phase_code0_ps": decision * 1e12,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("blocks", "lane"))
+    parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
+    args = parser.parse_args(argv)
+    ctx = context(args.corner)
+    try:
+        figures, codes, delays = trims_and_delay(ctx)
+        if args.mode == "blocks":
+            figures.update(block_figures(ctx, codes))
+        figures.update(place_clock(ctx, codes, delays))
+        if args.mode == "lane":
+            figures.update(lane(ctx, codes))
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,440 @@
+tx_bridge: common-mode power-up from 0 V, idle or PRBS7, and a reference step
+.include header.spice
+.include cells.spice
+
+.param mode=0
+.param code=16
+.param term_code=4
+.param tramp=100n
+.param tstop=700n
+.param vstep=0
+.param tstep=1u
+.param high={vdd*mode}
+.csparam tstop={tstop}
+.csparam tramp={tramp}
+.csparam tstep={tstep}
+.csparam vstep={vstep}
+.csparam mode={mode}
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+iref vdd iref 20u
+xvref vrefcell vdd 0 tx_vref
+vstep vref vrefcell pwl(0 0 {tstep} 0 {tstep+1n} {vstep})
+
+* CODES
+vc4 c4 0 pwl(0 0 {tramp} {vdd*(floor(code/16)-2*floor(code/32))})
+vc3 c3 0 pwl(0 0 {tramp} {vdd*(floor(code/8)-2*floor(code/16))})
+vc2 c2 0 pwl(0 0 {tramp} {vdd*(floor(code/4)-2*floor(code/8))})
+vc1 c1 0 pwl(0 0 {tramp} {vdd*(floor(code/2)-2*floor(code/4))})
+vc0 c0 0 pwl(0 0 {tramp} {vdd*(code-2*floor(code/2))})
+vt2 t2 0 pwl(0 0 {tramp} {vdd*(floor(term_code/4)-2*floor(term_code/8))})
+vt1 t1 0 pwl(0 0 {tramp} {vdd*(floor(term_code/2)-2*floor(term_code/4))})
+vt0 t0 0 pwl(0 0 {tramp} {vdd*(term_code-2*floor(term_code/2))})
+
+* DATA AND IDLE
+* mode 0 holds idle from power-up; mode 1 sends PRBS7 at 2 Gb/s from 150 ns.
+vdata datasource 0 pwl(0.000n 0 152.985n 0 153.015n {high} 153.485n {high} 153.515n 0 155.985n 0 156.015n {high}
++ 156.985n {high} 157.015n 0 158.985n 0 159.015n {high} 159.485n {high} 159.515n 0 159.985n 0 160.015n {high}
++ 160.485n {high} 160.515n 0 161.985n 0 162.015n {high} 163.985n {high} 164.015n 0 164.985n 0 165.015n {high}
++ 165.485n {high} 165.515n 0 166.985n 0 167.015n {high} 167.485n {high} 167.515n 0 167.985n 0 168.015n {high}
++ 168.985n {high} 169.015n 0 169.985n 0 170.015n {high} 171.485n {high} 171.515n 0 171.985n 0 172.015n {high}
++ 172.485n {high} 172.515n 0 172.985n 0 173.015n {high} 173.485n {high} 173.515n 0 174.485n 0 174.515n {high}
++ 176.985n {high} 177.015n 0 177.485n 0 177.515n {high} 177.985n {high} 178.015n 0 179.985n 0 180.015n {high}
++ 181.485n {high} 181.515n 0 182.985n 0 183.015n {high} 183.485n {high} 183.515n 0 184.485n 0 184.515n {high}
++ 184.985n {high} 185.015n 0 185.985n 0 186.015n {high} 186.985n {high} 187.015n 0 187.485n 0 187.515n {high}
++ 188.485n {high} 188.515n 0 188.985n 0 189.015n {high} 189.485n {high} 189.515n 0 189.985n 0 190.015n {high}
++ 190.985n {high} 191.015n 0 191.485n 0 191.515n {high} 193.485n {high} 193.515n 0 193.985n 0 194.015n {high}
++ 194.985n {high} 195.015n 0 196.485n 0 196.515n {high} 197.485n {high} 197.515n 0 197.985n 0 198.015n {high}
++ 198.485n {high} 198.515n 0 199.485n 0 199.515n {high} 199.985n {high} 200.015n 0 200.485n 0 200.515n {high}
++ 201.985n {high} 202.015n 0 202.485n 0 202.515n {high} 203.985n {high} 204.015n 0 204.985n 0 205.015n {high}
++ 205.985n {high} 206.015n 0 206.985n 0 207.015n {high} 207.485n {high} 207.515n 0 207.985n 0 208.015n {high}
++ 208.485n {high} 208.515n 0 208.985n 0 209.015n {high} 209.485n {high} 209.515n 0 209.985n 0 210.015n {high}
++ 213.485n {high} 213.515n 0 216.485n 0 216.515n {high} 216.985n {high} 217.015n 0 219.485n 0 219.515n {high}
++ 220.485n {high} 220.515n 0 222.485n 0 222.515n {high} 222.985n {high} 223.015n 0 223.485n 0 223.515n {high}
++ 223.985n {high} 224.015n 0 225.485n 0 225.515n {high} 227.485n {high} 227.515n 0 228.485n 0 228.515n {high}
++ 228.985n {high} 229.015n 0 230.485n 0 230.515n {high} 230.985n {high} 231.015n 0 231.485n 0 231.515n {high}
++ 232.485n {high} 232.515n 0 233.485n 0 233.515n {high} 234.985n {high} 235.015n 0 235.485n 0 235.515n {high}
++ 235.985n {high} 236.015n 0 236.485n 0 236.515n {high} 236.985n {high} 237.015n 0 237.985n 0 238.015n {high}
++ 240.485n {high} 240.515n 0 240.985n 0 241.015n {high} 241.485n {high} 241.515n 0 243.485n 0 243.515n {high}
++ 244.985n {high} 245.015n 0 246.485n 0 246.515n {high} 246.985n {high} 247.015n 0 247.985n 0 248.015n {high}
++ 248.485n {high} 248.515n 0 249.485n 0 249.515n {high} 250.485n {high} 250.515n 0 250.985n 0 251.015n {high}
++ 251.985n {high} 252.015n 0 252.485n 0 252.515n {high} 252.985n {high} 253.015n 0 253.485n 0 253.515n {high}
++ 254.485n {high} 254.515n 0 254.985n 0 255.015n {high} 256.985n {high} 257.015n 0 257.485n 0 257.515n {high}
++ 258.485n {high} 258.515n 0 259.985n 0 260.015n {high} 260.985n {high} 261.015n 0 261.485n 0 261.515n {high}
++ 261.985n {high} 262.015n 0 262.985n 0 263.015n {high} 263.485n {high} 263.515n 0 263.985n 0 264.015n {high}
++ 265.485n {high} 265.515n 0 265.985n 0 266.015n {high} 267.485n {high} 267.515n 0 268.485n 0 268.515n {high}
++ 269.485n {high} 269.515n 0 270.485n 0 270.515n {high} 270.985n {high} 271.015n 0 271.485n 0 271.515n {high}
++ 271.985n {high} 272.015n 0 272.485n 0 272.515n {high} 272.985n {high} 273.015n 0 273.485n 0 273.515n {high}
++ 276.985n {high} 277.015n 0 279.985n 0 280.015n {high} 280.485n {high} 280.515n 0 282.985n 0 283.015n {high}
++ 283.985n {high} 284.015n 0 285.985n 0 286.015n {high} 286.485n {high} 286.515n 0 286.985n 0 287.015n {high}
++ 287.485n {high} 287.515n 0 288.985n 0 289.015n {high} 290.985n {high} 291.015n 0 291.985n 0 292.015n {high}
++ 292.485n {high} 292.515n 0 293.985n 0 294.015n {high} 294.485n {high} 294.515n 0 294.985n 0 295.015n {high}
++ 295.985n {high} 296.015n 0 296.985n 0 297.015n {high} 298.485n {high} 298.515n 0 298.985n 0 299.015n {high}
++ 299.485n {high} 299.515n 0 299.985n 0 300.015n {high} 300.485n {high} 300.515n 0 301.485n 0 301.515n {high}
++ 303.985n {high} 304.015n 0 304.485n 0 304.515n {high} 304.985n {high} 305.015n 0 306.985n 0 307.015n {high}
++ 308.485n {high} 308.515n 0 309.985n 0 310.015n {high} 310.485n {high} 310.515n 0 311.485n 0 311.515n {high}
++ 311.985n {high} 312.015n 0 312.985n 0 313.015n {high} 313.985n {high} 314.015n 0 314.485n 0 314.515n {high}
++ 315.485n {high} 315.515n 0 315.985n 0 316.015n {high} 316.485n {high} 316.515n 0 316.985n 0 317.015n {high}
++ 317.985n {high} 318.015n 0 318.485n 0 318.515n {high} 320.485n {high} 320.515n 0 320.985n 0 321.015n {high}
++ 321.985n {high} 322.015n 0 323.485n 0 323.515n {high} 324.485n {high} 324.515n 0 324.985n 0 325.015n {high}
++ 325.485n {high} 325.515n 0 326.485n 0 326.515n {high} 326.985n {high} 327.015n 0 327.485n 0 327.515n {high}
++ 328.985n {high} 329.015n 0 329.485n 0 329.515n {high} 330.985n {high} 331.015n 0 331.985n 0 332.015n {high}
++ 332.985n {high} 333.015n 0 333.985n 0 334.015n {high} 334.485n {high} 334.515n 0 334.985n 0 335.015n {high}
++ 335.485n {high} 335.515n 0 335.985n 0 336.015n {high} 336.485n {high} 336.515n 0 336.985n 0 337.015n {high}
++ 340.485n {high} 340.515n 0 343.485n 0 343.515n {high} 343.985n {high} 344.015n 0 346.485n 0 346.515n {high}
++ 347.485n {high} 347.515n 0 349.485n 0 349.515n {high} 349.985n {high} 350.015n 0 350.485n 0 350.515n {high}
++ 350.985n {high} 351.015n 0 352.485n 0 352.515n {high} 354.485n {high} 354.515n 0 355.485n 0 355.515n {high}
++ 355.985n {high} 356.015n 0 357.485n 0 357.515n {high} 357.985n {high} 358.015n 0 358.485n 0 358.515n {high}
++ 359.485n {high} 359.515n 0 360.485n 0 360.515n {high} 361.985n {high} 362.015n 0 362.485n 0 362.515n {high}
++ 362.985n {high} 363.015n 0 363.485n 0 363.515n {high} 363.985n {high} 364.015n 0 364.985n 0 365.015n {high}
++ 367.485n {high} 367.515n 0 367.985n 0 368.015n {high} 368.485n {high} 368.515n 0 370.485n 0 370.515n {high}
++ 371.985n {high} 372.015n 0 373.485n 0 373.515n {high} 373.985n {high} 374.015n 0 374.985n 0 375.015n {high}
++ 375.485n {high} 375.515n 0 376.485n 0 376.515n {high} 377.485n {high} 377.515n 0 377.985n 0 378.015n {high}
++ 378.985n {high} 379.015n 0 379.485n 0 379.515n {high} 379.985n {high} 380.015n 0 380.485n 0 380.515n {high}
++ 381.485n {high} 381.515n 0 381.985n 0 382.015n {high} 383.985n {high} 384.015n 0 384.485n 0 384.515n {high}
++ 385.485n {high} 385.515n 0 386.985n 0 387.015n {high} 387.985n {high} 388.015n 0 388.485n 0 388.515n {high}
++ 388.985n {high} 389.015n 0 389.985n 0 390.015n {high} 390.485n {high} 390.515n 0 390.985n 0 391.015n {high}
++ 392.485n {high} 392.515n 0 392.985n 0 393.015n {high} 394.485n {high} 394.515n 0 395.485n 0 395.515n {high}
++ 396.485n {high} 396.515n 0 397.485n 0 397.515n {high} 397.985n {high} 398.015n 0 398.485n 0 398.515n {high}
++ 398.985n {high} 399.015n 0 399.485n 0 399.515n {high} 399.985n {high} 400.015n 0 400.485n 0 400.515n {high}
++ 403.985n {high} 404.015n 0 406.985n 0 407.015n {high} 407.485n {high} 407.515n 0 409.985n 0 410.015n {high}
++ 410.985n {high} 411.015n 0 412.985n 0 413.015n {high} 413.485n {high} 413.515n 0 413.985n 0 414.015n {high}
++ 414.485n {high} 414.515n 0 415.985n 0 416.015n {high} 417.985n {high} 418.015n 0 418.985n 0 419.015n {high}
++ 419.485n {high} 419.515n 0 420.985n 0 421.015n {high} 421.485n {high} 421.515n 0 421.985n 0 422.015n {high}
++ 422.985n {high} 423.015n 0 423.985n 0 424.015n {high} 425.485n {high} 425.515n 0 425.985n 0 426.015n {high}
++ 426.485n {high} 426.515n 0 426.985n 0 427.015n {high} 427.485n {high} 427.515n 0 428.485n 0 428.515n {high}
++ 430.985n {high} 431.015n 0 431.485n 0 431.515n {high} 431.985n {high} 432.015n 0 433.985n 0 434.015n {high}
++ 435.485n {high} 435.515n 0 436.985n 0 437.015n {high} 437.485n {high} 437.515n 0 438.485n 0 438.515n {high}
++ 438.985n {high} 439.015n 0 439.985n 0 440.015n {high} 440.985n {high} 441.015n 0 441.485n 0 441.515n {high}
++ 442.485n {high} 442.515n 0 442.985n 0 443.015n {high} 443.485n {high} 443.515n 0 443.985n 0 444.015n {high}
++ 444.985n {high} 445.015n 0 445.485n 0 445.515n {high} 447.485n {high} 447.515n 0 447.985n 0 448.015n {high}
++ 448.985n {high} 449.015n 0 450.485n 0 450.515n {high} 451.485n {high} 451.515n 0 451.985n 0 452.015n {high}
++ 452.485n {high} 452.515n 0 453.485n 0 453.515n {high} 453.985n {high} 454.015n 0 454.485n 0 454.515n {high}
++ 455.985n {high} 456.015n 0 456.485n 0 456.515n {high} 457.985n {high} 458.015n 0 458.985n 0 459.015n {high}
++ 459.985n {high} 460.015n 0 460.985n 0 461.015n {high} 461.485n {high} 461.515n 0 461.985n 0 462.015n {high}
++ 462.485n {high} 462.515n 0 462.985n 0 463.015n {high} 463.485n {high} 463.515n 0 463.985n 0 464.015n {high}
++ 467.485n {high} 467.515n 0 470.485n 0 470.515n {high} 470.985n {high} 471.015n 0 473.485n 0 473.515n {high}
++ 474.485n {high} 474.515n 0 476.485n 0 476.515n {high} 476.985n {high} 477.015n 0 477.485n 0 477.515n {high}
++ 477.985n {high} 478.015n 0 479.485n 0 479.515n {high} 481.485n {high} 481.515n 0 482.485n 0 482.515n {high}
++ 482.985n {high} 483.015n 0 484.485n 0 484.515n {high} 484.985n {high} 485.015n 0 485.485n 0 485.515n {high}
++ 486.485n {high} 486.515n 0 487.485n 0 487.515n {high} 488.985n {high} 489.015n 0 489.485n 0 489.515n {high}
++ 489.985n {high} 490.015n 0 490.485n 0 490.515n {high} 490.985n {high} 491.015n 0 491.985n 0 492.015n {high}
++ 494.485n {high} 494.515n 0 494.985n 0 495.015n {high} 495.485n {high} 495.515n 0 497.485n 0 497.515n {high}
++ 498.985n {high} 499.015n 0 500.485n 0 500.515n {high} 500.985n {high} 501.015n 0 501.985n 0 502.015n {high}
++ 502.485n {high} 502.515n 0 503.485n 0 503.515n {high} 504.485n {high} 504.515n 0 504.985n 0 505.015n {high}
++ 505.985n {high} 506.015n 0 506.485n 0 506.515n {high} 506.985n {high} 507.015n 0 507.485n 0 507.515n {high}
++ 508.485n {high} 508.515n 0 508.985n 0 509.015n {high} 510.985n {high} 511.015n 0 511.485n 0 511.515n {high}
++ 512.485n {high} 512.515n 0 513.985n 0 514.015n {high} 514.985n {high} 515.015n 0 515.485n 0 515.515n {high}
++ 515.985n {high} 516.015n 0 516.985n 0 517.015n {high} 517.485n {high} 517.515n 0 517.985n 0 518.015n {high}
++ 519.485n {high} 519.515n 0 519.985n 0 520.015n {high} 521.485n {high} 521.515n 0 522.485n 0 522.515n {high}
++ 523.485n {high} 523.515n 0 524.485n 0 524.515n {high} 524.985n {high} 525.015n 0 525.485n 0 525.515n {high}
++ 525.985n {high} 526.015n 0 526.485n 0 526.515n {high} 526.985n {high} 527.015n 0 527.485n 0 527.515n {high}
++ 530.985n {high} 531.015n 0 533.985n 0 534.015n {high} 534.485n {high} 534.515n 0 536.985n 0 537.015n {high}
++ 537.985n {high} 538.015n 0 539.985n 0 540.015n {high} 540.485n {high} 540.515n 0 540.985n 0 541.015n {high}
++ 541.485n {high} 541.515n 0 542.985n 0 543.015n {high} 544.985n {high} 545.015n 0 545.985n 0 546.015n {high}
++ 546.485n {high} 546.515n 0 547.985n 0 548.015n {high} 548.485n {high} 548.515n 0 548.985n 0 549.015n {high}
++ 549.985n {high} 550.015n 0 550.985n 0 551.015n {high} 552.485n {high} 552.515n 0 552.985n 0 553.015n {high}
++ 553.485n {high} 553.515n 0 553.985n 0 554.015n {high} 554.485n {high} 554.515n 0 555.485n 0 555.515n {high}
++ 557.985n {high} 558.015n 0 558.485n 0 558.515n {high} 558.985n {high} 559.015n 0 560.985n 0 561.015n {high}
++ 562.485n {high} 562.515n 0 563.985n 0 564.015n {high} 564.485n {high} 564.515n 0 565.485n 0 565.515n {high}
++ 565.985n {high} 566.015n 0 566.985n 0 567.015n {high} 567.985n {high} 568.015n 0 568.485n 0 568.515n {high}
++ 569.485n {high} 569.515n 0 569.985n 0 570.015n {high} 570.485n {high} 570.515n 0 570.985n 0 571.015n {high}
++ 571.985n {high} 572.015n 0 572.485n 0 572.515n {high} 574.485n {high} 574.515n 0 574.985n 0 575.015n {high}
++ 575.985n {high} 576.015n 0 577.485n 0 577.515n {high} 578.485n {high} 578.515n 0 578.985n 0 579.015n {high}
++ 579.485n {high} 579.515n 0 580.485n 0 580.515n {high} 580.985n {high} 581.015n 0 581.485n 0 581.515n {high}
++ 582.985n {high} 583.015n 0 583.485n 0 583.515n {high} 584.985n {high} 585.015n 0 585.985n 0 586.015n {high}
++ 586.985n {high} 587.015n 0 587.985n 0 588.015n {high} 588.485n {high} 588.515n 0 588.985n 0 589.015n {high}
++ 589.485n {high} 589.515n 0 589.985n 0 590.015n {high} 590.485n {high} 590.515n 0 590.985n 0 591.015n {high}
++ 594.485n {high} 594.515n 0 597.485n 0 597.515n {high} 597.985n {high} 598.015n 0 600.485n 0 600.515n {high}
++ 601.485n {high} 601.515n 0 603.485n 0 603.515n {high} 603.985n {high} 604.015n 0 604.485n 0 604.515n {high}
++ 604.985n {high} 605.015n 0 606.485n 0 606.515n {high} 608.485n {high} 608.515n 0 609.485n 0 609.515n {high}
++ 609.985n {high} 610.015n 0 611.485n 0 611.515n {high} 611.985n {high} 612.015n 0 612.485n 0 612.515n {high}
++ 613.485n {high} 613.515n 0 614.485n 0 614.515n {high} 615.985n {high} 616.015n 0 616.485n 0 616.515n {high}
++ 616.985n {high} 617.015n 0 617.485n 0 617.515n {high} 617.985n {high} 618.015n 0 618.985n 0 619.015n {high}
++ 621.485n {high} 621.515n 0 621.985n 0 622.015n {high} 622.485n {high} 622.515n 0 624.485n 0 624.515n {high}
++ 625.985n {high} 626.015n 0 627.485n 0 627.515n {high} 627.985n {high} 628.015n 0 628.985n 0 629.015n {high}
++ 629.485n {high} 629.515n 0 630.485n 0 630.515n {high} 631.485n {high} 631.515n 0 631.985n 0 632.015n {high}
++ 632.985n {high} 633.015n 0 633.485n 0 633.515n {high} 633.985n {high} 634.015n 0 634.485n 0 634.515n {high}
++ 635.485n {high} 635.515n 0 635.985n 0 636.015n {high} 637.985n {high} 638.015n 0 638.485n 0 638.515n {high}
++ 639.485n {high} 639.515n 0 640.985n 0 641.015n {high} 641.985n {high} 642.015n 0 642.485n 0 642.515n {high}
++ 642.985n {high} 643.015n 0 643.985n 0 644.015n {high} 644.485n {high} 644.515n 0 644.985n 0 645.015n {high}
++ 646.485n {high} 646.515n 0 646.985n 0 647.015n {high} 648.485n {high} 648.515n 0 649.485n 0 649.515n {high}
++ 650.485n {high} 650.515n 0 651.485n 0 651.515n {high} 651.985n {high} 652.015n 0 652.485n 0 652.515n {high}
++ 652.985n {high} 653.015n 0 653.485n 0 653.515n {high} 653.985n {high} 654.015n 0 654.485n 0 654.515n {high}
++ 657.985n {high} 658.015n 0 660.985n 0 661.015n {high} 661.485n {high} 661.515n 0 663.985n 0 664.015n {high}
++ 664.985n {high} 665.015n 0 666.985n 0 667.015n {high} 667.485n {high} 667.515n 0 667.985n 0 668.015n {high}
++ 668.485n {high} 668.515n 0 669.985n 0 670.015n {high} 671.985n {high} 672.015n 0 672.985n 0 673.015n {high}
++ 673.485n {high} 673.515n 0 674.985n 0 675.015n {high} 675.485n {high} 675.515n 0 675.985n 0 676.015n {high}
++ 676.985n {high} 677.015n 0 677.985n 0 678.015n {high} 679.485n {high} 679.515n 0 679.985n 0 680.015n {high}
++ 680.485n {high} 680.515n 0 680.985n 0 681.015n {high} 681.485n {high} 681.515n 0 682.485n 0 682.515n {high}
++ 684.985n {high} 685.015n 0 685.485n 0 685.515n {high} 685.985n {high} 686.015n 0 687.985n 0 688.015n {high}
++ 689.485n {high} 689.515n 0 690.985n 0 691.015n {high} 691.485n {high} 691.515n 0 692.485n 0 692.515n {high}
++ 692.985n {high} 693.015n 0 693.985n 0 694.015n {high} 694.985n {high} 695.015n 0 695.485n 0 695.515n {high}
++ 696.485n {high} 696.515n 0 696.985n 0 697.015n {high} 697.485n {high} 697.515n 0 697.985n 0 698.015n {high}
++ 698.985n {high} 699.015n 0 699.485n 0 699.515n {high} 701.485n {high} 701.515n 0 701.985n 0 702.015n {high}
++ 702.985n {high} 703.015n 0 704.485n 0 704.515n {high} 705.485n {high} 705.515n 0 705.985n 0 706.015n {high}
++ 706.485n {high} 706.515n 0 707.485n 0 707.515n {high} 707.985n {high} 708.015n 0 708.485n 0 708.515n {high}
++ 709.985n {high} 710.015n 0 710.485n 0 710.515n {high} 711.985n {high} 712.015n 0 712.985n 0 713.015n {high}
++ 713.985n {high} 714.015n 0 714.985n 0 715.015n {high} 715.485n {high} 715.515n 0 715.985n 0 716.015n {high}
++ 716.485n {high} 716.515n 0 716.985n 0 717.015n {high} 717.485n {high} 717.515n 0 717.985n 0 718.015n {high}
++ 721.485n {high} 721.515n 0 724.485n 0 724.515n {high} 724.985n {high} 725.015n 0 727.485n 0 727.515n {high}
++ 728.485n {high} 728.515n 0 730.485n 0 730.515n {high} 730.985n {high} 731.015n 0 731.485n 0 731.515n {high}
++ 731.985n {high} 732.015n 0 733.485n 0 733.515n {high} 735.485n {high} 735.515n 0 736.485n 0 736.515n {high}
++ 736.985n {high} 737.015n 0 738.485n 0 738.515n {high} 738.985n {high} 739.015n 0 739.485n 0 739.515n {high}
++ 740.485n {high} 740.515n 0 741.485n 0 741.515n {high} 742.985n {high} 743.015n 0 743.485n 0 743.515n {high}
++ 743.985n {high} 744.015n 0 744.485n 0 744.515n {high} 744.985n {high} 745.015n 0 745.985n 0 746.015n {high}
++ 748.485n {high} 748.515n 0 748.985n 0 749.015n {high} 749.485n {high} 749.515n 0 751.485n 0 751.515n {high}
++ 752.985n {high} 753.015n 0 754.485n 0 754.515n {high} 754.985n {high} 755.015n 0 755.985n 0 756.015n {high}
++ 756.485n {high} 756.515n 0 757.485n 0 757.515n {high} 758.485n {high} 758.515n 0 758.985n 0 759.015n {high}
++ 759.985n {high} 760.015n 0 760.485n 0 760.515n {high} 760.985n {high} 761.015n 0 761.485n 0 761.515n {high}
++ 762.485n {high} 762.515n 0 762.985n 0 763.015n {high} 764.985n {high} 765.015n 0 765.485n 0 765.515n {high}
++ 766.485n {high} 766.515n 0 767.985n 0 768.015n {high} 768.985n {high} 769.015n 0 769.485n 0 769.515n {high}
++ 769.985n {high} 770.015n 0 770.985n 0 771.015n {high} 771.485n {high} 771.515n 0 771.985n 0 772.015n {high}
++ 773.485n {high} 773.515n 0 773.985n 0 774.015n {high} 775.485n {high} 775.515n 0 776.485n 0 776.515n {high}
++ 777.485n {high} 777.515n 0 778.485n 0 778.515n {high} 778.985n {high} 779.015n 0 779.485n 0 779.515n {high}
++ 779.985n {high} 780.015n 0 780.485n 0 780.515n {high} 780.985n {high} 781.015n 0 781.485n 0 781.515n {high}
++ 784.985n {high} 785.015n 0 787.985n 0 788.015n {high} 788.485n {high} 788.515n 0 790.985n 0 791.015n {high}
++ 791.985n {high} 792.015n 0 793.985n 0 794.015n {high} 794.485n {high} 794.515n 0 794.985n 0 795.015n {high}
++ 795.485n {high} 795.515n 0 796.985n 0 797.015n {high} 798.985n {high} 799.015n 0 799.985n 0 800.015n {high}
++ 800.485n {high} 800.515n 0 801.985n 0 802.015n {high} 802.485n {high} 802.515n 0 802.985n 0 803.015n {high}
++ 803.985n {high} 804.015n 0 804.985n 0 805.015n {high} 806.485n {high} 806.515n 0 806.985n 0 807.015n {high}
++ 807.485n {high} 807.515n 0 807.985n 0 808.015n {high} 808.485n {high} 808.515n 0 809.485n 0 809.515n {high}
++ 811.985n {high} 812.015n 0 812.485n 0 812.515n {high} 812.985n {high} 813.015n 0 814.985n 0 815.015n {high}
++ 816.485n {high} 816.515n 0 817.985n 0 818.015n {high} 818.485n {high} 818.515n 0 819.485n 0 819.515n {high}
++ 819.985n {high} 820.015n 0 820.985n 0 821.015n {high} 821.985n {high} 822.015n 0 822.485n 0 822.515n {high}
++ 823.485n {high} 823.515n 0 823.985n 0 824.015n {high} 824.485n {high} 824.515n 0 824.985n 0 825.015n {high}
++ 825.985n {high} 826.015n 0 826.485n 0 826.515n {high} 828.485n {high} 828.515n 0 828.985n 0 829.015n {high}
++ 829.985n {high} 830.015n 0 831.485n 0 831.515n {high} 832.485n {high} 832.515n 0 832.985n 0 833.015n {high}
++ 833.485n {high} 833.515n 0 834.485n 0 834.515n {high} 834.985n {high} 835.015n 0 835.485n 0 835.515n {high}
++ 836.985n {high} 837.015n 0 837.485n 0 837.515n {high} 838.985n {high} 839.015n 0 839.985n 0 840.015n {high}
++ 840.985n {high} 841.015n 0 841.985n 0 842.015n {high} 842.485n {high} 842.515n 0 842.985n 0 843.015n {high}
++ 843.485n {high} 843.515n 0 843.985n 0 844.015n {high} 844.485n {high} 844.515n 0 844.985n 0 845.015n {high}
++ 848.485n {high} 848.515n 0 851.485n 0 851.515n {high} 851.985n {high} 852.015n 0 854.485n 0 854.515n {high}
++ 855.485n {high} 855.515n 0 857.485n 0 857.515n {high} 857.985n {high} 858.015n 0 858.485n 0 858.515n {high}
++ 858.985n {high} 859.015n 0 860.485n 0 860.515n {high} 862.485n {high} 862.515n 0 863.485n 0 863.515n {high}
++ 863.985n {high} 864.015n 0 865.485n 0 865.515n {high} 865.985n {high} 866.015n 0 866.485n 0 866.515n {high}
++ 867.485n {high} 867.515n 0 868.485n 0 868.515n {high} 869.985n {high} 870.015n 0 870.485n 0 870.515n {high}
++ 870.985n {high} 871.015n 0 871.485n 0 871.515n {high} 871.985n {high} 872.015n 0 872.985n 0 873.015n {high}
++ 875.485n {high} 875.515n 0 875.985n 0 876.015n {high} 876.485n {high} 876.515n 0 878.485n 0 878.515n {high}
++ 879.985n {high} 880.015n 0 881.485n 0 881.515n {high} 881.985n {high} 882.015n 0 882.985n 0 883.015n {high}
++ 883.485n {high} 883.515n 0 884.485n 0 884.515n {high} 885.485n {high} 885.515n 0 885.985n 0 886.015n {high}
++ 886.985n {high} 887.015n 0 887.485n 0 887.515n {high} 887.985n {high} 888.015n 0 888.485n 0 888.515n {high}
++ 889.485n {high} 889.515n 0 889.985n 0 890.015n {high} 891.985n {high} 892.015n 0 892.485n 0 892.515n {high}
++ 893.485n {high} 893.515n 0 894.985n 0 895.015n {high} 895.985n {high} 896.015n 0 896.485n 0 896.515n {high}
++ 896.985n {high} 897.015n 0 897.985n 0 898.015n {high} 898.485n {high} 898.515n 0 898.985n 0 899.015n {high}
++ 900.485n {high} 900.515n 0 900.985n 0 901.015n {high} 902.485n {high} 902.515n 0 903.485n 0 903.515n {high}
++ 904.485n {high} 904.515n 0 905.485n 0 905.515n {high} 905.985n {high} 906.015n 0 906.485n 0 906.515n {high}
++ 906.985n {high} 907.015n 0 907.485n 0 907.515n {high} 907.985n {high} 908.015n 0 908.485n 0 908.515n {high}
++ 911.985n {high} 912.015n 0 914.985n 0 915.015n {high} 915.485n {high} 915.515n 0 917.985n 0 918.015n {high}
++ 918.985n {high} 919.015n 0 920.985n 0 921.015n {high} 921.485n {high} 921.515n 0 921.985n 0 922.015n {high}
++ 922.485n {high} 922.515n 0 923.985n 0 924.015n {high} 925.985n {high} 926.015n 0 926.985n 0 927.015n {high}
++ 927.485n {high} 927.515n 0 928.985n 0 929.015n {high} 929.485n {high} 929.515n 0 929.985n 0 930.015n {high}
++ 930.985n {high} 931.015n 0 931.985n 0 932.015n {high} 933.485n {high} 933.515n 0 933.985n 0 934.015n {high}
++ 934.485n {high} 934.515n 0 934.985n 0 935.015n {high} 935.485n {high} 935.515n 0 936.485n 0 936.515n {high}
++ 938.985n {high} 939.015n 0 939.485n 0 939.515n {high} 939.985n {high} 940.015n 0 941.985n 0 942.015n {high}
++ 943.485n {high} 943.515n 0 944.985n 0 945.015n {high} 945.485n {high} 945.515n 0 946.485n 0 946.515n {high}
++ 946.985n {high} 947.015n 0 947.985n 0 948.015n {high} 948.985n {high} 949.015n 0 949.485n 0 949.515n {high}
++ 950.485n {high} 950.515n 0 950.985n 0 951.015n {high} 951.485n {high} 951.515n 0 951.985n 0 952.015n {high}
++ 952.985n {high} 953.015n 0 953.485n 0 953.515n {high} 955.485n {high} 955.515n 0 955.985n 0 956.015n {high}
++ 956.985n {high} 957.015n 0 958.485n 0 958.515n {high} 959.485n {high} 959.515n 0 959.985n 0 960.015n {high}
++ 960.485n {high} 960.515n 0 961.485n 0 961.515n {high} 961.985n {high} 962.015n 0 962.485n 0 962.515n {high}
++ 963.985n {high} 964.015n 0 964.485n 0 964.515n {high} 965.985n {high} 966.015n 0 966.985n 0 967.015n {high}
++ 967.985n {high} 968.015n 0 968.985n 0 969.015n {high} 969.485n {high} 969.515n 0 969.985n 0 970.015n {high}
++ 970.485n {high} 970.515n 0 970.985n 0 971.015n {high} 971.485n {high} 971.515n 0 971.985n 0 972.015n {high}
++ 975.485n {high} 975.515n 0 978.485n 0 978.515n {high} 978.985n {high} 979.015n 0 981.485n 0 981.515n {high}
++ 982.485n {high} 982.515n 0 984.485n 0 984.515n {high} 984.985n {high} 985.015n 0 985.485n 0 985.515n {high}
++ 985.985n {high} 986.015n 0 987.485n 0 987.515n {high} 989.485n {high} 989.515n 0 990.485n 0 990.515n {high}
++ 990.985n {high} 991.015n 0 992.485n 0 992.515n {high} 992.985n {high} 993.015n 0 993.485n 0 993.515n {high}
++ 994.485n {high} 994.515n 0 995.485n 0 995.515n {high} 996.985n {high} 997.015n 0 997.485n 0 997.515n {high}
++ 997.985n {high} 998.015n 0 998.485n 0 998.515n {high} 998.985n {high} 999.015n 0 999.985n 0 1000.015n {high}
++ 1002.485n {high} 1002.515n 0 1002.985n 0 1003.015n {high} 1003.485n {high} 1003.515n 0 1005.485n 0
++ 1005.515n {high} 1006.985n {high} 1007.015n 0 1008.485n 0 1008.515n {high} 1008.985n {high} 1009.015n 0
++ 1009.985n 0 1010.015n {high} 1010.485n {high} 1010.515n 0 1011.485n 0 1011.515n {high} 1012.485n {high}
++ 1012.515n 0 1012.985n 0 1013.015n {high} 1013.985n {high} 1014.015n 0 1014.485n 0 1014.515n {high}
++ 1014.985n {high} 1015.015n 0 1015.485n 0 1015.515n {high} 1016.485n {high} 1016.515n 0 1016.985n 0
++ 1017.015n {high} 1018.985n {high} 1019.015n 0 1019.485n 0 1019.515n {high} 1020.485n {high} 1020.515n 0
++ 1021.985n 0 1022.015n {high} 1022.985n {high} 1023.015n 0 1023.485n 0 1023.515n {high} 1023.985n {high}
++ 1024.015n 0 1024.985n 0 1025.015n {high} 1025.485n {high} 1025.515n 0 1025.985n 0 1026.015n {high}
++ 1027.485n {high} 1027.515n 0 1027.985n 0 1028.015n {high} 1029.485n {high} 1029.515n 0 1030.485n 0
++ 1030.515n {high} 1031.485n {high} 1031.515n 0 1032.485n 0 1032.515n {high} 1032.985n {high} 1033.015n 0
++ 1033.485n 0 1033.515n {high} 1033.985n {high} 1034.015n 0 1034.485n 0 1034.515n {high} 1034.985n {high}
++ 1035.015n 0 1035.485n 0 1035.515n {high} 1038.985n {high} 1039.015n 0 1041.985n 0 1042.015n {high}
++ 1042.485n {high} 1042.515n 0 1044.985n 0 1045.015n {high} 1045.985n {high} 1046.015n 0 1047.985n 0
++ 1048.015n {high} 1048.485n {high} 1048.515n 0 1048.985n 0 1049.015n {high} 1049.485n {high} 1049.515n 0
++ 1050.985n 0 1051.015n {high} 1052.985n {high} 1053.015n 0 1053.985n 0 1054.015n {high} 1054.485n {high}
++ 1054.515n 0 1055.985n 0 1056.015n {high} 1056.485n {high} 1056.515n 0 1056.985n 0 1057.015n {high}
++ 1057.985n {high} 1058.015n 0 1058.985n 0 1059.015n {high} 1060.485n {high} 1060.515n 0 1060.985n 0
++ 1061.015n {high} 1061.485n {high} 1061.515n 0 1061.985n 0 1062.015n {high} 1062.485n {high} 1062.515n 0
++ 1063.485n 0 1063.515n {high} 1065.985n {high} 1066.015n 0 1066.485n 0 1066.515n {high} 1066.985n {high}
++ 1067.015n 0 1068.985n 0 1069.015n {high} 1070.485n {high} 1070.515n 0 1071.985n 0 1072.015n {high}
++ 1072.485n {high} 1072.515n 0 1073.485n 0 1073.515n {high} 1073.985n {high} 1074.015n 0 1074.985n 0
++ 1075.015n {high} 1075.985n {high} 1076.015n 0 1076.485n 0 1076.515n {high} 1077.485n {high} 1077.515n 0
++ 1077.985n 0 1078.015n {high} 1078.485n {high} 1078.515n 0 1078.985n 0 1079.015n {high} 1079.985n {high}
++ 1080.015n 0 1080.485n 0 1080.515n {high} 1082.485n {high} 1082.515n 0 1082.985n 0 1083.015n {high}
++ 1083.985n {high} 1084.015n 0 1085.485n 0 1085.515n {high} 1086.485n {high} 1086.515n 0 1086.985n 0
++ 1087.015n {high} 1087.485n {high} 1087.515n 0 1088.485n 0 1088.515n {high} 1088.985n {high} 1089.015n 0
++ 1089.485n 0 1089.515n {high} 1090.985n {high} 1091.015n 0 1091.485n 0 1091.515n {high} 1092.985n {high}
++ 1093.015n 0 1093.985n 0 1094.015n {high} 1094.985n {high} 1095.015n 0 1095.985n 0 1096.015n {high}
++ 1096.485n {high} 1096.515n 0 1096.985n 0 1097.015n {high} 1097.485n {high} 1097.515n 0 1097.985n 0
++ 1098.015n {high} 1098.485n {high} 1098.515n 0 1098.985n 0 1099.015n {high} 1102.485n {high} 1102.515n 0
++ 1105.485n 0 1105.515n {high} 1105.985n {high} 1106.015n 0 1108.485n 0 1108.515n {high} 1109.485n {high}
++ 1109.515n 0 1111.485n 0 1111.515n {high} 1111.985n {high} 1112.015n 0 1112.485n 0 1112.515n {high}
++ 1112.985n {high} 1113.015n 0 1114.485n 0 1114.515n {high} 1116.485n {high} 1116.515n 0 1117.485n 0
++ 1117.515n {high} 1117.985n {high} 1118.015n 0 1119.485n 0 1119.515n {high} 1119.985n {high} 1120.015n 0
++ 1120.485n 0 1120.515n {high} 1121.485n {high} 1121.515n 0 1122.485n 0 1122.515n {high} 1123.985n {high}
++ 1124.015n 0 1124.485n 0 1124.515n {high} 1124.985n {high} 1125.015n 0 1125.485n 0 1125.515n {high}
++ 1125.985n {high} 1126.015n 0 1126.985n 0 1127.015n {high} 1129.485n {high} 1129.515n 0 1129.985n 0
++ 1130.015n {high} 1130.485n {high} 1130.515n 0 1132.485n 0 1132.515n {high} 1133.985n {high} 1134.015n 0
++ 1135.485n 0 1135.515n {high} 1135.985n {high} 1136.015n 0 1136.985n 0 1137.015n {high} 1137.485n {high}
++ 1137.515n 0 1138.485n 0 1138.515n {high} 1139.485n {high} 1139.515n 0 1139.985n 0 1140.015n {high}
++ 1140.985n {high} 1141.015n 0 1141.485n 0 1141.515n {high} 1141.985n {high} 1142.015n 0 1142.485n 0
++ 1142.515n {high} 1143.485n {high} 1143.515n 0 1143.985n 0 1144.015n {high} 1145.985n {high} 1146.015n 0
++ 1146.485n 0 1146.515n {high} 1147.485n {high} 1147.515n 0 1148.985n 0 1149.015n {high} 1149.985n {high}
++ 1150.015n 0 1150.485n 0 1150.515n {high} 1150.985n {high} 1151.015n 0 1151.985n 0 1152.015n {high}
++ 1152.485n {high} 1152.515n 0 1152.985n 0 1153.015n {high} 1154.485n {high} 1154.515n 0 1154.985n 0
++ 1155.015n {high} 1156.485n {high} 1156.515n 0 1157.485n 0 1157.515n {high} 1158.485n {high} 1158.515n 0
++ 1159.485n 0 1159.515n {high} 1159.985n {high} 1160.015n 0 1160.485n 0 1160.515n {high} 1160.985n {high}
++ 1161.015n 0 1161.485n 0 1161.515n {high} 1161.985n {high} 1162.015n 0 1162.485n 0 1162.515n {high}
++ 1165.985n {high} 1166.015n 0 1168.985n 0 1169.015n {high} 1169.485n {high} 1169.515n 0 1171.985n 0
++ 1172.015n {high} 1172.985n {high} 1173.015n 0 1174.985n 0 1175.015n {high} 1175.485n {high} 1175.515n 0
++ 1175.985n 0 1176.015n {high} 1176.485n {high} 1176.515n 0 1177.985n 0 1178.015n {high} 1179.985n {high}
++ 1180.015n 0 1180.985n 0 1181.015n {high} 1181.485n {high} 1181.515n 0 1182.985n 0 1183.015n {high}
++ 1183.485n {high} 1183.515n 0 1183.985n 0 1184.015n {high} 1184.985n {high} 1185.015n 0 1185.985n 0
++ 1186.015n {high} 1187.485n {high} 1187.515n 0 1187.985n 0 1188.015n {high} 1188.485n {high} 1188.515n 0
++ 1188.985n 0 1189.015n {high} 1189.485n {high} 1189.515n 0 1190.485n 0 1190.515n {high} 1192.985n {high}
++ 1193.015n 0 1193.485n 0 1193.515n {high} 1193.985n {high} 1194.015n 0 1195.985n 0 1196.015n {high}
++ 1197.485n {high} 1197.515n 0 1198.985n 0 1199.015n {high} 1199.485n {high} 1199.515n 0 1200.485n 0
++ 1200.515n {high} 1200.985n {high} 1201.015n 0 1201.985n 0 1202.015n {high} 1202.985n {high} 1203.015n 0
++ 1203.485n 0 1203.515n {high} 1204.485n {high} 1204.515n 0 1204.985n 0 1205.015n {high} 1205.485n {high}
++ 1205.515n 0 1205.985n 0 1206.015n {high} 1206.985n {high} 1207.015n 0 1207.485n 0 1207.515n {high}
++ 1209.485n {high} 1209.515n 0 1209.985n 0 1210.015n {high} 1210.985n {high} 1211.015n 0 1212.485n 0
++ 1212.515n {high} 1213.485n {high} 1213.515n 0 1213.985n 0 1214.015n {high} 1214.485n {high} 1214.515n 0
++ 1215.485n 0 1215.515n {high} 1215.985n {high} 1216.015n 0 1216.485n 0 1216.515n {high} 1217.985n {high}
++ 1218.015n 0 1218.485n 0 1218.515n {high} 1219.985n {high} 1220.015n 0 1220.985n 0 1221.015n {high}
++ 1221.985n {high} 1222.015n 0 1222.985n 0 1223.015n {high} 1223.485n {high} 1223.515n 0 1223.985n 0
++ 1224.015n {high} 1224.485n {high} 1224.515n 0 1224.985n 0 1225.015n {high} 1225.485n {high} 1225.515n 0
++ 1225.985n 0 1226.015n {high} 1229.485n {high} 1229.515n 0 1232.485n 0 1232.515n {high} 1232.985n {high}
++ 1233.015n 0 1235.485n 0 1235.515n {high} 1236.485n {high} 1236.515n 0 1238.485n 0 1238.515n {high}
++ 1238.985n {high} 1239.015n 0 1239.485n 0 1239.515n {high} 1239.985n {high} 1240.015n 0 1241.485n 0
++ 1241.515n {high} 1243.485n {high} 1243.515n 0 1244.485n 0 1244.515n {high} 1244.985n {high} 1245.015n 0
++ 1246.485n 0 1246.515n {high} 1246.985n {high} 1247.015n 0 1247.485n 0 1247.515n {high} 1248.485n {high}
++ 1248.515n 0 1249.485n 0 1249.515n {high} 1250.985n {high} 1251.015n 0 1251.485n 0 1251.515n {high}
++ 1251.985n {high} 1252.015n 0 1252.485n 0 1252.515n {high} 1252.985n {high} 1253.015n 0 1253.985n 0
++ 1254.015n {high} 1256.485n {high} 1256.515n 0 1256.985n 0 1257.015n {high} 1257.485n {high} 1257.515n 0
++ 1259.485n 0 1259.515n {high} 1260.985n {high} 1261.015n 0 1262.485n 0 1262.515n {high} 1262.985n {high}
++ 1263.015n 0 1263.985n 0 1264.015n {high} 1264.485n {high} 1264.515n 0 1265.485n 0 1265.515n {high}
++ 1266.485n {high} 1266.515n 0 1266.985n 0 1267.015n {high} 1267.985n {high} 1268.015n 0 1268.485n 0
++ 1268.515n {high} 1268.985n {high} 1269.015n 0 1269.485n 0 1269.515n {high} 1270.485n {high} 1270.515n 0
++ 1270.985n 0 1271.015n {high} 1272.985n {high} 1273.015n 0 1273.485n 0 1273.515n {high} 1274.485n {high}
++ 1274.515n 0 1275.985n 0 1276.015n {high} 1276.985n {high} 1277.015n 0 1277.485n 0 1277.515n {high}
++ 1277.985n {high} 1278.015n 0 1278.985n 0 1279.015n {high} 1279.485n {high} 1279.515n 0 1279.985n 0
++ 1280.015n {high} 1281.485n {high} 1281.515n 0 1281.985n 0 1282.015n {high} 1283.485n {high} 1283.515n 0
++ 1284.485n 0 1284.515n {high} 1285.485n {high} 1285.515n 0 1286.485n 0 1286.515n {high} 1286.985n {high}
++ 1287.015n 0 1287.485n 0 1287.515n {high} 1287.985n {high} 1288.015n 0 1288.485n 0 1288.515n {high}
++ 1288.985n {high} 1289.015n 0 1289.485n 0 1289.515n {high})
+rdata datasource d 50
+vidle idlesource 0 pwl(0 0 {tramp} {vdd*(1-mode)})
+ridle idlesource idle 50
+
+* DRIVER
+xsplit d idle inp inn vdd 0 tx_splitter
+cwire_inp inp 0 8f
+cwire_inn inn 0 8f
+xdac c4 c3 c2 c1 c0 iref ibias ipcopy vdd 0 tx_dac
+xbridge inp inn np nn ipcopy ibias vref vdd 0 tx_bridge
+xpadnp np vdd 0 pad_esd
+xpadnn nn vdd 0 pad_esd
+cwire_np np 0 20f
+cwire_nn nn 0 20f
+
+* CHANNEL AND FAR END
+xch np nn fp fn 0 channel2
+xpadfp fp vdd 0 pad_esd
+xpadfn fn vdd 0 pad_esd
+xterm fp fn fcm t2 t1 t0 vdd 0 rx_term
+
+.control
+set num_threads=1
+* Output is kept at the bit centres (data edges sit on whole multiples of 0.5 ns from 150 ns), so the
+* common mode below is free of the switching spikes; their size is printed as cm_raw_ripple_mv.
+if mode > 0
+  tran 500p $&tstop 0.25n 40p
+else
+  tran 500p $&tstop 0.25n 200p
+end
+let rawcm = (v(np) + v(nn)) / 2
+let last = tstop - 1n
+let window = tstop - 200n
+if tstep < tstop
+  let window = tstep - 200n
+end
+meas tran rawripple pp rawcm from=$&window to=$&last
+if tstep < tstop
+  meas tran rawripple pp rawcm from=$&window to=$&tstep
+end
+let raw_mv = 1000 * rawripple
+set raw_mv = "$&raw_mv"
+linearize rawcm v(vref) v(vrefcell) v(vdd) v(xbridge.cm)
+let cm = rawcm
+let last = tstop - 1n
+
+* SETTLING AFTER THE RAMP
+meas tran supply find v(vdd) at=$&last
+let threshold = 0.95 * supply
+meas tran t95 when v(vdd)=threshold rise=1
+let window = tstop - 200n
+if tstep < tstop
+  let window = tstep - 200n
+end
+meas tran reference avg v(vref) from=$&window to=$&last
+if tstep < tstop
+  meas tran reference avg v(vrefcell) from=$&window to=$&tstep
+end
+let deviation = abs(cm - reference)
+let settleend = last
+if tstep < tstop
+  let settleend = tstep
+end
+meas tran tlast when deviation=0.02 cross=last from=0 to=$&settleend
+meas tran enddeviation max deviation from=$&window to=$&last
+if tstep < tstop
+  meas tran enddeviation max deviation from=$&window to=$&tstep
+end
+let settle = 1e9 * (tlast - t95)
+let settled = 1
+if enddeviation > 0.02
+  let settled = 0
+end
+meas tran final avg cm from=$&window to=$&last
+meas tran ripple pp cm from=$&window to=$&last
+if tstep < tstop
+  meas tran final avg cm from=$&window to=$&tstep
+  meas tran ripple pp cm from=$&window to=$&tstep
+end
+let final_mv = 1000 * final
+let offset_mv = 1000 * (final - reference)
+let ripple_mv = 1000 * ripple
+let reference_mv = 1000 * reference
+echo "cm_settle_ns = $&settle"
+echo "cm_settled = $&settled"
+echo "cm_final_mv = $&final_mv"
+echo "cm_vref_mv = $&reference_mv"
+echo "cm_error_mv = $&offset_mv"
+echo "cm_ripple_mv = $&ripple_mv"
+echo "cm_raw_ripple_mv = $raw_mv"
+
+* REFERENCE STEP
+if tstep < tstop
+  let after = last - 100n
+  meas tran stepfinal avg cm from=$&after to=$&last
+  let band = 0.1 * abs(vstep)
+  let stepdeviation = abs(cm - stepfinal)
+  meas tran steplast when stepdeviation=band cross=last
+  let stepsettle = 1e9 * (steplast - tstep)
+  let moved_mv = 1000 * (stepfinal - final)
+  echo "cm_step_mv = $&moved_mv"
+  echo "cm_step_settle_ns = $&stepsettle"
+end
+.endc
+.end

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who were
+given only the specification and the plan. Their figures were hand estimates from the kit's
+model files and Liberty; nothing was simulated in the review. Each finding below changed the
+plan, and no requirement was eased. The last column names the bench or run that covers the
+finding in this repository, or the part that will bring it where that part is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The transmit CM loop had no phase margin. The CM node (about 3.6 pF of line even mode
+       and pads, no DC path) and a full-size M1 gate behind a 0.2 mW amplifier gave two poles
+       within a decade, and M1 could charge the node far faster than the amplifier could follow
+       at power-up.
+     - binding rows 1, 2
+     - M1 is split into M1a, a PMOS copy of the DAC current (about 85%), and M1b, a small loop
+       leg under a low-gain wide-band amplifier, so the CM node is the only dominant pole.
+     - ``bench/tx_bridge_loop.sp`` (loop gain with the channel's CM path, pads and far-end MIM,
+       DAC codes 0 and 31, every corner) and ``bench/tx_bridge_powerup.sp`` (power-up from 0 V,
+       idle and data, and a reference step), both run by the blocks bench.
+   * - 2
+     - Deskew would scan an idle line. The receiver would finish training while the
+       transmitter still idles, and a self-synchronising checker passes a constant stream.
+     - binding row 8
+     - Fixed receive timeline with a guard for reset skew; the checker counts a run of more
+       than 15 equal bits as an error; a code passes only with 256 bits checked.
+     - Logic bench, not built yet (listed in ``signoff/pending``).
+   * - 3
+     - Word alignment had nothing to align on, because every shift of PRBS7 is PRBS7.
+     - alignment case
+     - Framing word 16'h0F35 after the PRBS7 window, aligned on eight matching words.
+     - Logic bench alignment case over all 16 bit latencies, not built yet.
+   * - 4
+     - Offset calibration could not report failure: a fixed successive approximation always
+       finishes, even at the end of the trim range.
+     - failed-calibration case
+     - After the search, the count of ones must cross one half between the final code and its
+       neighbour, else the lane is flagged and masked.
+     - Logic bench failed-calibration cases, not built yet.
+   * - 5
+     - The model's codes would miss the transistor eye's phase, because the model lacked the
+       data lane's mux delay and the slicer's sampling instant.
+     - binding row 1
+     - The blocks bench measures the data and clock paths at the corner; lane 0 of the model
+       has no seeded skew or offset and gives the transistor lane its codes.
+     - Until the model exists the lane takes its delay code from a short run of the clock and
+       data paths at the same corner (``autswing/bench.py``), and the lane bench prints the
+       centring error of the slicers' decisions against the eye at the slicer input
+       (``lane.centring_error_ui``).
+   * - 6
+     - The deserialiser sampled on its own data edge: both 1:4 trees took their 500 MHz phase
+       from one rising-edge divider.
+     - binding row 1
+     - The even tree's 500 MHz phase comes from a falling-edge flop, and every 1:2 stage is
+       clocked on the phase opposite its launch.
+     - ``bench/rx_deser.sp`` with both slicers at slicer inputs of 60 mV and 2 mV at every
+       corner, printing setup and hold slack at every stage.
+   * - 7
+     - The preamplifier's output CM had no window for an NMOS StrongARM over the resistor
+       spread.
+     - binding rows 1, 4
+     - PMOS-input StrongARM, with the preamplifier's output CM near 0.5 V.
+     - ``bench/rx_frontend.sp`` at pad CM of 300 and 400 mV at every corner.
+   * - 8
+     - Delay-line step and range could not both hold with MIM loads, whose corner moves the
+       delay ratio between ss and ff to about 3.
+     - binding row 5
+     - MOS-gate loads or stages starved from the reference, with thermometer-coded top bits.
+     - ``bench/rx_delay.sp`` over all 64 codes, run by the blocks bench at every corner.
+   * - 9
+     - The unit-interval budget undercounted even/odd duty error and centring error.
+     - costs margin
+     - Duty budget of 50 ps with three sigma of clock-path offset; clock-path input pairs sized
+       for 2 mV sigma; deskew centres modulo one UI with even and odd runs kept apart.
+     - ``bench/clk_buffer.sp`` prints the duty cycle; the 30-seed mismatch run and the logic
+       case with the eye at each end of the code range are not built yet.
+   * - 10
+     - The clock energy was budgeted at about half of its loads, and the TX clock phases were
+       left out.
+     - costs margin
+     - TX clock phases are buffered on the lane supply (``tx_clkbuf``); budgets restated.
+     - The lane bench prints energy per supply: data TX, TX clock buffers, data RX and one
+       eighth of the clock lane.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three cases in the training logic.
+Nothing was simulated for them. The logic is not built yet, so each rule below is part of the
+description that the logic will be built to, and each case stands in ``signoff/pending`` until
+its directed logic case passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the logic
+     - Covered by
+   * - 11
+     - The midpoint of the even and odd eye centres lands on the data edge when the two centres
+       straddle the UI wrap (even centre at 10 ps, odd centre at 480 ps gives 245 ps, where
+       495 ps is right). With 50 ps of duty error about one skew in ten is affected, and a lane
+       without seeded skew never shows it.
+     - binding row 1 at bring-up
+     - When the centres differ by more than half a UI, one UI is added to the smaller before
+       the average is taken, and the result is brought back into the code range.
+     - Directed logic case at the wrap, not built yet.
+   * - 12
+     - Nothing aligns words between the eight lanes or marks the first data word. Each lane
+       aligns its own framing word, so two lanes can deliver words of one transmit cycle one
+       core cycle apart, and the first payload word may itself equal the framing word.
+     - core data integrity
+     - The framing phase ends with one inverted framing word on all lanes. Early lanes are
+       delayed until the markers line up, and one common valid is asserted with the next word.
+     - Logic bench case with unequal lane latencies, not built yet.
+   * - 13
+     - Deskew needs one UI in delay codes, which a clipped scan cannot show at the fast corner
+       (52 codes at ff, 23 at ss). A fixed typical value joins the runs wrongly, 0.17 UI off
+       in the worked case.
+     - binding row 1
+     - A per-part register holds one UI in delay codes, measured with the other trims, and
+       deskew uses it to join clipped runs. The blocks bench prints this count at each corner
+       (``blocks.delay_codes_per_ui``).
+     - Logic case at ff with the failing gap in mid-scan, not built yet.

@@ -1,0 +1,117 @@
+Design failures
+===============
+
+Each failure met while the blocks and the lane were first built, with its cause and the fix.
+They are kept so that the same trap is not walked into twice.
+
+Termination and channel
+-----------------------
+
+- **Termination read 18 times too high.** A leg built as one ``res_high_po_5p73`` instance with
+  ``m=14`` measured 899 ohm instead of 64 ohm. ngspice dropped the multiplier on the kit's
+  fixed-width resistor subcircuit when it was nested in a cell. Each unit is now its own
+  instance with ``m=1`` (vectored instance names in the schematic).
+- **Skin model too inductive at low frequency.** The first fit used a square-root-of-frequency
+  shape from 30 MHz, which gave an internal inductance two to three times the external one
+  below 1 GHz. The skin branches now stay flat below their onset, and the DC resistance is the
+  fitted value.
+
+Transmit serial path
+--------------------
+
+- **Uneven mux output edges (75 ps at tt).** The select stage's weak PMOS stack drove a larger
+  output inverter. Widening the select PMOS and data NMOS balanced the edges to within 3 ps at
+  tt and ss without widening the clocked devices.
+- **Splitter matching depended on the input edge.** A change in the mux output stage moved the
+  splitter mismatch at ss from 4 ps to 19 ps. Both arms were resized against the real mux as
+  their driver. A variant with an extra input inverter reached only 14 ps and was dropped.
+- **Splitter outputs held by the cross-couple.** At 0.84 um the cross-coupled inverters
+  latched the outputs. They stay at 0.42 um, which aligns the crossing without holding it.
+- **Serializer bench too slow.** A 2 ps maximum step cost about two minutes a corner. A 10 ps
+  step gives the same delays within 0.1 ps in about 28 s.
+- **Clock buffer edges against power.** One buffer cell sized for the 0.3 mW budget at tt gives
+  10-90% edges of about 380 ps on the 250 MHz net at ss. The 250 MHz stage tolerates this, and
+  a faster buffer would cost about 20 uW more.
+
+Transmit bridge and bias
+------------------------
+
+- **Pads broke Kirchhoff's current law.** The kit's plain junction diodes carry an internal
+  series resistance of about 1 nano-ohm. With them on the pads, ngspice converged to solutions
+  in which microamperes went missing at the pad node (2.5 uA through a 1 k source at 350 mV,
+  0.1 mA at ff in the bridge), the bridge CM read up to 79 mV low, and the lane transient
+  stopped at its first steps with "timestep too small". pad_esd now uses the kit's ESD diode
+  models, which carry a 1.1 ohm series resistor and no internal one.
+- **Bias start-up order.** M1a first took its gate from the DAC's summing node, so it turned on
+  long before M4's large gate had charged from the 20 uA reference. The CM ran to 0.85 V or to
+  0 V and the transient stopped. The PMOS copy (ipcopy) is now made from the M4 bias, so M1a
+  cannot turn on before M4 can sink.
+- **M4 replica at the wrong drain voltage.** A plain diode replica (drain at Vgs) made M4, whose
+  drain sits near 0.2 V, run 6 to 10% low, and the CM erred by up to 56 mV at ss and code 31.
+  The replica now has a wide low-Vt device stacked on it that holds its drain near 0.2 V.
+- **Data edges lift the CM.** The transitions put 38 to 44 mV peak-to-peak of CM spikes on the
+  pads. The loop regulates the time average, so the CM at the bit centres sits 8 to 15 mV higher
+  in data mode than idle. At ss this adds to a static offset of 14 mV, and the power-up case
+  with PRBS7 at ss does not settle within 20 mV of vref (best: a mean of 10.7 mV and peaks of
+  23 mV above it). Listed in ``signoff/pending``.
+- **Bench sources.** A PWL source with ``r=`` and ``td=`` repeat stopped the power-up transient
+  with "timestep too small"; the deck now carries an explicit PRBS7 PWL. Vectors made by ``let``
+  in an ngspice control loop do not survive the next ``op``, so the swing search runs one
+  operating point per deck.
+
+Receive clock path
+------------------
+
+- **Junction capacitance swamped short MOS loads.** Delay-line loads with source and drain on
+  the stage node carried about 0.7 fF of junction each even when off, and at code 63 the line
+  swallowed the clock. The loads now put their gate on the node and take their channel from the
+  code line.
+- **Mixed NMOS and PMOS loads skewed the duty cycle** by about 4 ps a stage pair (54% at code 63).
+  PMOS gate loads alone give about 51.5% at tt.
+- **Segment lines bounced.** The thermometer segment lines carry 32 gates, bounced more than the
+  binary lines, and made the 47 to 48 step 20 to 22 ps. Stiffer line drivers brought it to 15 ps.
+- **Bench artefact after a code change.** The first edge after a code change came 4 or 22 ps
+  off, because the shared starving bias takes about 1 ns to recover. The bench now idles one
+  window and lets 1 ns pass before the measured edge.
+- **PMOS input pair starved at 0.5 V.** pfet_01v8 at L = 0.5 um needs about 1.2 V of source-gate
+  voltage at 20 uA, and pfet_01v8_lvt needs L of at least 0.35 um, so the first clock buffer
+  draft had 625 ps of delay and 53 to 58% duty. The buffer now AC-couples each input through a
+  MIM capacitor into an inverter held at its own switching point by a poly resistor.
+- **Slow first inverters.** With L = 0.5 um the first inverters had a gain near one at 1 GHz and
+  the cross-coupled pair latched. They are now at L = 0.15 um.
+
+Receiver front end
+------------------
+
+- **Resistor multiplier ignored.** ``m`` on the kit's poly resistors did nothing in ngspice
+  (``m=4`` simulated as one unit), because the kit's resistor subcircuit uses its multiplier for
+  mismatch only. Resistors are built from wider bodies or separate instances.
+- **Offset of the CM replica amplifier.** Its output and mirror nodes sat at different drain
+  voltages, so DIBL gave about 35 mV of systematic offset and an output CM of 407 mV at ss.
+  Long (2 um) input devices and a wider mirror that sits near the bias fixed it.
+- **First slicer trim.** Binary current units from the tail gave more than 250 mV of offset at
+  mid-code, because long-channel scaling did not track, and put about 600 fF of gate on the tail.
+  Two R-2R ladders driving a small trim pair replaced them; mid-code is balanced by construction.
+- **Slicer stuck at ss.** An SR latch placed straight behind the slow StrongARM did not flip
+  before reset, and q sat at mid-rail. Isolating inverters and output drivers were added; the
+  slicer is still slow (clock to q of 0.6 ns at ss with a 30 mV pad input).
+- **Trim bench slot too short.** An 8 ns slot per code was too short for the bench's tracking
+  loop and gave a false zero step. Slots are 10 ns.
+
+Deserialiser
+------------
+
+- **Slow divider output.** The divider's q came two small inverters behind its slave latch,
+  359 ps after the clock at tt, which left 141 ps of setup where the even 500 MHz phase samples
+  the odd one, and less at ss. The master is now a clocked NOR with the reset, so q is one
+  inverter behind the slave (200 ps) and that setup is 222 ps at ss.
+- **Odd 250 MHz reset from the slow output.** Resetting the odd 250 MHz divider from the even
+  divider's qb put two divider delays into half a clock period (setup about 20 ps at ss by
+  estimate). It now resets from the fast q, and the lane clock is taken from its qb (192 ps of
+  setup at ss).
+- **Bench loop hung at ss.** ngspice's ``meas ... when ... td=`` can return a crossing inside the
+  time step that straddles ``td``, before ``td`` itself, so the bench's loop never advanced. It
+  now retries with the next crossing and stops if time still does not advance.
+- **Slicer memory at ff.** With a 2 mV input at ff the slicers' decisions follow the previous
+  decision more than the input (62 of 128 wrong at trim code 32), so the deserialiser bench fails
+  there although the deserialiser copied every slicer decision. Listed in ``signoff/pending``.
