@@ -6,6 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 .PHONY: all netlist channel blocks lane test signoff clean
 
 CORNER ?= tt_25C_1v80
+JOBS ?= $(shell nproc)
 
 all: netlist channel
 
@@ -37,7 +38,7 @@ lane: all
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/autswing.toml
+	signoff run -j $(JOBS) signoff/autswing.toml
 
 signoff: all
-	signoff run signoff/autswing.toml
+	signoff run -j $(JOBS) signoff/autswing.toml

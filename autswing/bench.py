@@ -31,13 +31,17 @@ WORD_LAUNCH = 1.5e-9
 AGGRESSOR_LAUNCH = 0.4e-9
 
 # LANE RUNS
-# The transient starts from the operating point; the first 8 ns are preamble.
-PATHS_WORDS = 3
-PATHS_SETTLE = 5e-9
-LANE_BITS = 176
-EYE_START = 8e-9
-EYE_LATENCY = 96
-COMPARE_START = 8e-9
+# The transient starts from the operating point with the clock lane idle (zero differential,
+# the mean of the clock it will carry); the clock starts just before the first ck1g rising
+# edge. The AC-coupled clock buffer and the delay line's bias then take about 20 ns to settle,
+# so the first 20 ns are preamble.
+CLOCK_START = 0.8e-9
+PATHS_WORDS = 7
+PATHS_SETTLE = 20e-9
+LANE_BITS = 192
+EYE_START = 20e-9
+EYE_LATENCY = 128
+COMPARE_START = 20e-9
 MAX_LATENCY = 64
 # A 25 ps step bound keeps the data edges resolved by the error control at a quarter of
 # the cost of 2 ps.
@@ -191,6 +195,8 @@ def stimulus(ctx, serial, aggressor, codes, stop, reset_release=2e-9):
     lines += static_bits("dc", codes.delay, 6, vdd)
     lines.append(f"vrst rst_s 0 pwl(0 {vdd} {reset_release:.3e} {vdd} {reset_release + SOURCE_EDGE:.3e} 0)")
     lines.append("rrst rst_s rst 50")
+    lines.append(f"vcidle cidle_s 0 pwl(0 {vdd} {CLOCK_START:.3e} {vdd} {CLOCK_START + SOURCE_EDGE:.3e} 0)")
+    lines.append("rcidle cidle_s cidle 50")
     lines.append(f".tran {TRAN_STEP:.3e} {stop:.4e}")
     return "\n".join(lines) + "\n"
 
@@ -285,7 +291,7 @@ def lane(ctx, codes):
     figures = {}
 
     received = received_bits(waves, ctx.vdd, COMPARE_START)
-    errors, compared, latency = measure.compare_bits(serial, received, MAX_LATENCY, min_compared=1)
+    errors, compared, latency = measure.compare_bits(serial, received, MAX_LATENCY, min_compared=64, min_latency=-MAX_LATENCY)
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
     figures["latency_bits"] = latency

@@ -40,7 +40,7 @@ xapre fap fan aslp asln ibias_ag vddag 0 rx_preamp
 
 * DATA LANE RECEIVER
 xrx fp fn t2 t1 t0 ibias_rx te5 te4 te3 te2 te1 te0 to5 to4 to3 to2 to1 to0
-+ ckp dc5 dc4 dc3 dc2 dc1 dc0 dbias_rx rst q7 q6 q5 q4 q3 q2 q1 q0 ck250 vddrx 0 rx_lane
++ ckp dc5 dc4 dc3 dc2 dc1 dc0 dbias_rx rst q7 q6 q5 q4 q3 q2 q1 q0 rck250 vddrx 0 rx_lane
 cload_q7 q7 0 5f
 cload_q6 q6 0 5f
 cload_q5 q5 0 5f
@@ -49,10 +49,10 @@ cload_q3 q3 0 5f
 cload_q2 q2 0 5f
 cload_q1 q1 0 5f
 cload_q0 q0 0 5f
-cload_ck250 ck250 0 10f
+cload_rck250 rck250 0 10f
 
 * CLOCK LANE
-xctx ck1g 0 c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
+xctx ck1g cidle c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
 xcrx cfp cfn t2 t1 t0 ibias_cl ckp ckn vddcl 0 clock_rx
 
 * OTHER SEVEN LANES
@@ -76,7 +76,7 @@ cwire_ckn ckn 0 200f
 .control
 set num_threads=1
 run
-wrdata waves.txt v(fp,fn) v(xrx.slp,xrx.sln) v(xrx.cka) v(xrx.ckb) v(ck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck1g) v(np,nn) v(fp) v(fn)
+wrdata waves.txt v(fp,fn) v(xrx.slp,xrx.sln) v(xrx.cka) v(xrx.ckb) v(rck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck1g) v(np,nn) v(fp) v(fn)
 wrdata supplies.txt i(vtx) i(vck) i(vrx) i(vcl)
 .endc
 .end
