@@ -334,6 +334,23 @@ def block_figures(ctx, codes):
     found = ctx.run("tx_serializer.sp", "serializer")
     figures.update(renamed(found, "serializer", {name: name for name in (
         "serializer_errors", "serializer_bits", "clk_to_q_ps", "clk_to_q_min_ps", "clk_to_q_max_ps")}))
+    for padcm in (300, 400):
+        params = {"padcm": padcm / 1000}
+        found = ctx.run("rx_preamp_ac.sp", f"preamp{padcm}", params)
+        figures.update(renamed(found, f"preamp{padcm}", {name: f"{name}_cm{padcm}" for name in (
+            "preamp_gain", "preamp_bw_ghz", "preamp_out_cm_mv", "headroom_mv")}))
+        found = ctx.run("rx_frontend.sp", f"frontend{padcm}", params)
+        figures.update(renamed(found, f"frontend{padcm}", {name: f"{name}_cm{padcm}" for name in (
+            "slicer_errors", "slicer_ck_to_q_ps", "slicer_errors_small", "slicer_ck_to_q_small_ps")}))
+    found = ctx.run("rx_slicer_trim.sp", "slicer_trim")
+    figures.update(renamed(found, "slicer_trim", {name: name for name in (
+        "trim_lsb_mv_max", "trim_range_low_mv", "trim_range_high_mv", "trim_monotonic")}))
+    for amplitude in (60, 2):
+        found = ctx.run("rx_deser.sp", f"deser{amplitude}", {"amp": f"{amplitude}m"})
+        figures.update(renamed(found, f"deser{amplitude}", {
+            "deser_errors": f"deser_errors_{amplitude}mv", "deser_bits_compared": f"deser_bits_{amplitude}mv",
+            "setup_slack_ps_min": f"deser_setup_slack_{amplitude}mv_ps",
+            "hold_slack_ps_min": f"deser_hold_slack_{amplitude}mv_ps"}))
     found = ctx.run("clk_buffer.sp", "clk_buffer")
     figures.update(renamed(found, "clk_buffer", {
         "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",

@@ -96,8 +96,8 @@ def eye(time, value, ui, start, stop, sent, max_latency, bins=100):
     (lowest one less highest zero) at the best phase, negative where the eye is shut; width is
     the unit interval less the spread of the zero crossings, in UI. MAX_LATENCY bounds the
     offset, either way, between the window's first slot and the sent bit it carries.
-    Returns (height, width_ui, centre): the centre is an instant in the middle of the phases
-    whose opening is within 10% of the best.
+    Returns (height, width_ui, centre): the centre is an instant half a UI after the mean
+    crossing, the middle of the eye at the threshold.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -129,14 +129,7 @@ def eye(time, value, ui, start, stop, sent, max_latency, bins=100):
     if not np.isfinite(lowest_one).all() or not np.isfinite(highest_zero).all():
         raise MeasureError("the eye window holds only ones or only zeros")
     opening = lowest_one - highest_zero
-    best = int(np.argmax(opening))
-    near_top = opening >= opening[best] - 0.1 * abs(opening[best])
-    first = last = best
-    while first > 0 and near_top[first - 1]:
-        first -= 1
-    while last < bins - 1 and near_top[last + 1]:
-        last += 1
-    return float(opening[best]), float(width), float(origin + (phases[first] + phases[last]) / 2)
+    return float(opening.max()), float(width), float(origin + ui / 2)
 
 
 # FAR-END LEVELS

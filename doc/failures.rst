@@ -50,10 +50,10 @@ Transmit bridge and bias
   drain sits near 0.2 V, run 6 to 10% low, and the CM erred by up to 56 mV at ss and code 31.
   The replica now has a wide low-Vt device stacked on it that holds its drain near 0.2 V.
 - **Data edges lift the CM.** The transitions put 38 to 44 mV peak-to-peak of CM spikes on the
-  pads. The loop regulates the time average, so the CM at the bit centres sits 8 to 15 mV higher
-  in data mode than idle. At ss this adds to a static offset of 14 mV, and the power-up case
-  with PRBS7 at ss does not settle within 20 mV of vref (best: a mean of 10.7 mV and peaks of
-  23 mV above it). Listed in ``signoff/pending``.
+  pads, and the loop regulates the time average, so the CM at the bit centres sits 8 to 15 mV
+  higher in data mode than idle. Before the pads were moved to the ESD diode models, this and a
+  static offset of 14 mV kept the power-up case with PRBS7 at ss outside 20 mV of vref. With the
+  corrected pads the same case settles in 194 ns to 3.6 mV of vref (blocks bench at ss).
 - **Bench sources.** A PWL source with ``r=`` and ``td=`` repeat stopped the power-up transient
   with "timestep too small"; the deck now carries an explicit PRBS7 PWL. Vectors made by ``let``
   in an ngspice control loop do not survive the next ``op``, so the swing search runs one
