@@ -38,6 +38,8 @@ lane: all
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
 	signoff run -j $(JOBS) signoff/autswing.toml
 
 signoff: all

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, deck, measure
+from . import channel, corners, deck, measure
 from .prbs import prbs
 
 ROOT = corners.ROOT
@@ -351,6 +351,15 @@ def block_figures(ctx, codes):
             "deser_errors": f"deser_errors_{amplitude}mv", "deser_bits_compared": f"deser_bits_{amplitude}mv",
             "setup_slack_ps_min": f"deser_setup_slack_{amplitude}mv_ps",
             "hold_slack_ps_min": f"deser_hold_slack_{amplitude}mv_ps"}))
+    found = ctx.run("channel.sp", "channel")
+    figures.update(renamed(found, "channel", {name: name for name in (
+        "channel_loss_db_1ghz", "channel_pads_loss_db_1ghz", "channel2_loss_db_1ghz")}))
+    try:
+        checked = channel.check(ctx.folder / "channel")
+    except (OSError, ValueError) as error:
+        raise BenchError(f"channel: {error}") from error
+    for name in ("channel_pulse_error_pct", "channel_delay_ps", "channel_next_db_1ghz", "channel_fext_db_1ghz"):
+        figures[name] = checked[name]
     found = ctx.run("clk_buffer.sp", "clk_buffer")
     figures.update(renamed(found, "clk_buffer", {
         "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",

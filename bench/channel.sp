@@ -40,6 +40,24 @@ rcfvp cfvp 0 50
 rcfvn cfvn 0 50
 xclock cnvp cnvn cfvp cfvn 0 channel2 rscale={rscale} cscale={cscale}
 
+* VICTIM PAIR WITH A PAD AT EACH END
+vdd vdd 0 {vdd}
+vpp psp 0 dc 0 ac 0.5
+vpn psn 0 dc 0 ac 0.5 180
+rpsp psp pnvp 50
+rpsn psn pnvn 50
+rpfvp pfvp 0 50
+rpfvn pfvn 0 50
+xpadnvp pnvp vdd 0 pad_esd
+xpadnvn pnvn vdd 0 pad_esd
+xpadfvp pfvp vdd 0 pad_esd
+xpadfvn pfvn vdd 0 pad_esd
+xpadded pnvp pnvn pnap pnan pfvp pfvn pfap pfan 0 channel4 rscale={rscale} cscale={cscale}
+rpnap pnap 0 50
+rpnan pnan 0 50
+rpfap pfap 0 50
+rpfan pfan 0 50
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -66,16 +84,20 @@ meas ac next1g find next_db at=1e9
 meas ac fext1g find fext_db at=1e9
 meas ac loss5g find sdd21_db at=5e9
 meas ac clockloss1g find clock_db at=1e9
+let padded_db = db(2 * (v(pfvp) - v(pfvn)))
+meas ac paddedloss1g find padded_db at=1e9
 let channel_loss_db_1ghz = -loss1g
 let channel_loss_db_5ghz = -loss5g
 let channel_next_db_1ghz = next1g
 let channel_fext_db_1ghz = fext1g
 let channel2_loss_db_1ghz = -clockloss1g
+let channel_pads_loss_db_1ghz = -paddedloss1g
 echo "channel_loss_db_1ghz = $&channel_loss_db_1ghz"
 echo "channel_loss_db_5ghz = $&channel_loss_db_5ghz"
 echo "channel_next_db_1ghz = $&channel_next_db_1ghz"
 echo "channel_fext_db_1ghz = $&channel_fext_db_1ghz"
 echo "channel2_loss_db_1ghz = $&channel2_loss_db_1ghz"
+echo "channel_pads_loss_db_1ghz = $&channel_pads_loss_db_1ghz"
 wrdata channel_ac.txt sdd21_re sdd21_im next_re next_im fext_re fext_im
 
 tran 0.5p 4n

@@ -60,6 +60,8 @@ marked "plan" is a target of the architecture, not of the specification.
 | CM loop phase margin, DAC code 0 / 31 (degrees) | 102 / 109 | 102 / 113 | 103 / 108 | 60 (plan) | blocks |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) | blocks |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | | blocks |
+| package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.03 | 4.00 / 4.03 | 4.0 fitted | blocks |
+| package pulse against the inverse FFT of its SDD21 (% of peak) | 0.80 | 0.80 | 0.80 | | blocks |
 | clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | | blocks |
 | preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.28 / 2.37 | 2.82 / 2.87 | 2 (plan) | blocks |
 | preamp bandwidth at pad CM 300 / 400 mV (GHz) | 2.22 / 2.20 | 1.84 / 1.79 | 2.77 / 2.74 | 1.5 at ss (plan) | blocks |
@@ -80,6 +82,8 @@ in `signoff/pending`, which `signoff run` prints.
   resistance in each 15 mm line, as in a fine-line package. The current-mode driver does not see
   that resistance in the far-end swing, and the eye closes less than a skin-dominated line of the
   same 1 GHz loss would close it.
+- The package model is the same at every corner: the specification fixes its loss, so it does
+  not follow the kit's resistor and capacitor corners.
 - The termination trim spans 0.85 to 1.38 times its mid-code value (84.6 to 137.9 ohm at tt)
   rather than +-20%, so that one code lands within 3% of 100 ohm at both resistor corners.
 - With no clock at its input the clock buffer's self-biased inverters sit at their switching
