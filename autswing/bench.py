@@ -413,8 +413,8 @@ def main(argv=None):
         figures, codes, delays = trims_and_delay(ctx)
         if args.mode == "blocks":
             figures.update(block_figures(ctx, codes))
-        figures.update(place_clock(ctx, codes, delays))
-        if args.mode == "lane":
+        else:
+            figures.update(place_clock(ctx, codes, delays))
             figures.update(lane(ctx, codes))
     except (BenchError, measure.MeasureError) as error:
         print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
