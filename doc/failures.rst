@@ -53,7 +53,7 @@ Transmit bridge and bias
   pads, and the loop regulates the time average, so the CM at the bit centres sits 8 to 15 mV
   higher in data mode than idle. Before the pads were moved to the ESD diode models, this and a
   static offset of 14 mV kept the power-up case with PRBS7 at ss outside 20 mV of vref. With the
-  corrected pads the same case settles in 194 ns to 3.6 mV of vref (blocks bench at ss).
+  corrected pads the same case settles in 191 ns to 2.9 mV of vref (blocks bench of ``signoff run`` at ss, schematic).
 - **Bench sources.** A PWL source with ``r=`` and ``td=`` repeat stopped the power-up transient
   with "timestep too small"; the deck now carries an explicit PRBS7 PWL. Vectors made by ``let``
   in an ngspice control loop do not survive the next ``op``, so the swing search runs one
@@ -113,5 +113,5 @@ Deserialiser
   time step that straddles ``td``, before ``td`` itself, so the bench's loop never advanced. It
   now retries with the next crossing and stops if time still does not advance.
 - **Slicer memory at ff.** With a 2 mV input at ff the slicers' decisions follow the previous
-  decision more than the input (62 of 128 wrong at trim code 32), so the deserialiser bench fails
-  there although the deserialiser copied every slicer decision. Listed in ``signoff/pending``.
+  decision more than the input (61 of 136 deserialised bits wrong at trim code 32 in the blocks bench
+  of ``signoff run``), so the deserialiser bench fails there although the deserialiser copied every slicer decision. Listed in ``signoff/pending``.

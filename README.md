@@ -40,7 +40,9 @@ no layout), printed by the `blocks` or `lane` bench of `signoff run signoff/auts
 the corner named. The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns
 preamble, with both slicer trims at mid-code and the delay code found from a short run of the
 clock and data paths at the same corner; a run of 152 bits proves no low error rate. A limit
-marked "plan" is a target of the architecture, not of the specification.
+marked "plan" is a target of the architecture, not of the specification. The decision instant
+of a slicer is taken as its clock pin's falling edge at half supply; the StrongARM's own
+aperture delay is not included.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit | bench |
 |---|---|---|---|---|---|
@@ -58,19 +60,19 @@ marked "plan" is a target of the architecture, not of the specification.
 | energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 2.99 | 2.64 | 3.38 | 16 at tt (stretch 10) | lane |
 | of which TX / TX clock buffers / RX / clock lane over 8 | 0.99 / 0.15 / 1.51 / 0.35 | 0.93 / 0.13 / 1.27 / 0.31 | 1.10 / 0.16 / 1.72 / 0.40 | | lane |
 | CM loop phase margin, DAC code 0 / 31 (degrees) | 102 / 109 | 102 / 113 | 103 / 108 | 60 (plan) | blocks |
-| CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) | blocks |
+| CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) | blocks |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | | blocks |
-| package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.03 | 4.00 / 4.03 | 4.0 fitted | blocks |
+| package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted | blocks |
 | package pulse against the inverse FFT of its SDD21 (% of peak) | 0.80 | 0.80 | 0.80 | | blocks |
 | clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | | blocks |
-| preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.28 / 2.37 | 2.82 / 2.87 | 2 (plan) | blocks |
-| preamp bandwidth at pad CM 300 / 400 mV (GHz) | 2.22 / 2.20 | 1.84 / 1.79 | 2.77 / 2.74 | 1.5 at ss (plan) | blocks |
+| preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.27 / 2.36 | 2.84 / 2.89 | 2 (plan) | blocks |
+| preamp bandwidth at pad CM 300 / 400 mV (GHz) | 2.22 / 2.20 | 1.85 / 1.80 | 2.76 / 2.73 | 1.5 at ss (plan) | blocks |
 | preamp output CM at pad CM 300 / 400 mV (mV) | 449 / 445 | 428 / 424 | 473 / 469 | 420 to 600 (plan) | blocks |
-| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 472 | 0 / 610 | 0 / 375 | | blocks |
-| slicer, 2 mV pad step: wrong decisions of 10 | 0 | 2 | 2 | listed in pending | blocks |
-| slicer trim: largest step at the pads (mV) / range (mV) | 1.75 / +49, -50 | 2.01 / +55, -53 | 1.96 / +49, -48 | 2 mV step (plan) | blocks |
-| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 260 / 214 | 0 / 192 / 280 | 0 / 301 / 173 | 50 ps slack (plan) | blocks |
-| deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 209 / 214 | 0 / 106 / 279 | 59 / 249 / 172 | listed in pending | blocks |
+| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 468 | 0 / 604 | 0 / 369 | | blocks |
+| slicer, 2 mV pad step: wrong decisions of 10 | 0 | 0 | 3 | listed in pending | blocks |
+| slicer trim: largest step at the pads (mV) / range (mV) | 1.71 / +47, -45 | 1.76 / +50, -49 | 1.50 / +43, -44 | 2 mV step (plan) | blocks |
+| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 260 / 213 | 0 / 192 / 280 | 0 / 307 / 171 | 50 ps slack (plan) | blocks |
+| deserialiser, 2 mV slicer input: errors of 136 bits / least setup / least hold slack (ps) | 0 / 214 / 214 | 0 / 115 / 279 | 61 / 249 / 169 | listed in pending | blocks |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which `signoff run` prints.
