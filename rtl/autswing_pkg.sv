@@ -1,0 +1,33 @@
+// Words and cycle counts of the link's fixed training timeline.
+package autswing_pkg;
+
+  localparam int LANES = 8;
+
+  // TRAINING WORDS
+  localparam logic [15:0] FRAMING_WORD = 16'h0F35;
+  localparam logic [15:0] MARKER_WORD = 16'hF0CA;
+
+  // TX TIMELINE, CORE CYCLES FROM THE TX RESET
+  localparam int TX_PRBS_START = 4096;
+  localparam int TX_FRAMING_START = 12288;
+  localparam int TX_MARKER_CYCLE = 16383;
+  localparam int TX_DATA_START = 16384;
+
+  // RX TIMELINE, CORE CYCLES FROM THE RX RESET
+  localparam int GUARD = 1024;
+  localparam int CAL_DEADLINE = 1024;
+  localparam int SCAN_START = TX_PRBS_START + GUARD;
+  localparam int SCAN_DEADLINE = TX_FRAMING_START - GUARD;
+  localparam int FRAMING_START = SCAN_DEADLINE;
+  // The marker may arrive this many cycles after its TX cycle (serializer, line, deserialiser, lane_fifo).
+  localparam int PIPELINE_CYCLES = 32;
+  localparam int MARKER_EARLIEST = TX_MARKER_CYCLE - GUARD;
+  localparam int MARKER_LATEST = TX_MARKER_CYCLE + GUARD + PIPELINE_CYCLES;
+  localparam int HOLD_LIMIT = 2;
+
+  // TRAINING
+  localparam int SCAN_WINDOW = 64;           // core cycles a delay code may take
+  localparam int SCAN_BITS = 256;            // bits each slicer must pass at a code
+  localparam int MIN_UI_CODES = 16;
+
+endpackage

@@ -1,0 +1,44 @@
+// 8:16 word assembly on the lane clock, with a bit slip over 16 positions.
+module rx_gearbox (
+  input  logic        lane_clk,              // rx_deser ck250, inverted
+  input  logic        lane_reset,
+  input  logic [7:0]  rx_word,               // [0] earliest decision
+  input  logic [3:0]  slip_gray,             // core clock, one bit changes at a time
+  output logic [15:0] word,                  // [0] earliest bit
+  output logic        word_strobe
+);
+
+  logic [3:0] slip_meta, slip_sync, slip;
+  logic [23:0] history;
+  logic [31:0] history_next;
+  logic phase;
+
+  function automatic logic [3:0] from_gray(input logic [3:0] value);
+    logic [3:0] result;
+    result[3] = value[3];
+    for (int b = 2; b >= 0; b--) result[b] = result[b + 1] ^ value[b];
+    return result;
+  endfunction
+
+  assign history_next = {rx_word, history};
+  assign slip = from_gray(slip_sync);
+
+  always_ff @(posedge lane_clk or posedge lane_reset) begin
+    if (lane_reset) begin
+      slip_meta <= '0;
+      slip_sync <= '0;
+      history <= '0;
+      phase <= 1'b0;
+      word <= '0;
+      word_strobe <= 1'b0;
+    end else begin
+      slip_meta <= slip_gray;
+      slip_sync <= slip_meta;
+      history <= history_next[31:8];
+      phase <= ~phase;
+      word_strobe <= phase;
+      if (phase) word <= history_next[5'(slip) +: 16];
+    end
+  end
+
+endmodule

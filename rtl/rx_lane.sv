@@ -1,0 +1,206 @@
+// One receive lane: gearbox, lane_fifo, offset calibration, deskew and word alignment.
+module rx_lane
+  import autswing_pkg::*;
+(
+  input  logic              clk,
+  input  logic              reset,
+  input  logic              rx_clk,
+  input  logic [7:0]        rx_word,
+  output logic              deser_reset,
+  input  logic [5:0]        ui_codes,
+  input  logic [1:0]        check_pattern,    // 0 none, 1 PRBS7, 2 PRBS15 on the data words
+
+  // timeline of bringup
+  input  logic              cal_start,
+  input  logic              cal_deadline,
+  input  logic              scan_start,
+  input  logic              scan_deadline,
+  input  logic              framing_start,
+  input  logic              marker_open,
+  input  logic              marker_deadline,
+  input  logic              released,
+  input  logic              data_pop,
+  input  logic              align_fail,
+
+  // codes, held in phy_regs
+  output logic [5:0]        trim_even,
+  output logic [5:0]        trim_odd,
+  output logic              trim_write,
+  output logic [5:0]        delay_code,
+  output logic              delay_write,
+
+  output logic              head_valid,
+  output logic              marker_good,
+  output logic              marker_seen,
+  output logic              active,
+  output logic              trained,
+  output logic              ready,
+  output logic [15:0]       rx_data,
+  output logic [15:0]       status,
+  output logic [3:0]        slip,
+  output logic [3:0]        hold_cycles,
+  output logic [15:0]       error_count,
+  output logic [7:0]        centre2_even,
+  output logic [7:0]        centre2_odd
+);
+
+  logic scan_done;
+
+  // LANE CLOCK SIDE
+  logic lane_clk, lane_reset, write_reset;
+  logic fifo_reset, lane_restart;
+  logic [15:0] gear_word;
+  logic gear_strobe;
+  logic [3:0] slip_gray;
+  logic overflow;
+
+  assign lane_clk = ~rx_clk;
+
+  reset_sync lane_reset_sync (.clk(lane_clk), .reset_in(reset || lane_restart), .reset_out(lane_reset));
+  reset_sync write_reset_sync (.clk(lane_clk), .reset_in(reset || fifo_reset), .reset_out(write_reset));
+
+  rx_gearbox gearbox (
+    .lane_clk(lane_clk), .lane_reset(lane_reset), .rx_word(rx_word), .slip_gray(slip_gray),
+    .word(gear_word), .word_strobe(gear_strobe)
+  );
+
+  // LANE FIFO
+  typedef enum logic [1:0] {RESTART, FILL, STREAM} read_state_t;
+
+  localparam int RESTART_CYCLES = 4;
+  localparam int START_LEVEL = 2;
+
+  read_state_t read_state;
+  logic [1:0] restart_count;
+  logic pop, word_valid;
+  logic [15:0] head;
+  logic [3:0] level;
+  logic overflow_meta, overflow_sync;
+
+  lane_fifo fifo (
+    .write_clk(lane_clk), .write_reset(write_reset), .write_enable(gear_strobe),
+    .write_data(gear_word), .overflow(overflow),
+    .read_clk(clk), .read_reset(reset || fifo_reset), .read_enable(pop),
+    .read_valid(head_valid), .read_data(head), .level(level)
+  );
+
+  // The step back from code 63 to the final code can swallow a lane clock period, so the
+  // deserialiser divider and the gearbox restart with lane_fifo after the final code.
+  assign fifo_reset = read_state == RESTART;
+  assign lane_restart = fifo_reset && scan_done;
+  assign deser_reset = reset || lane_restart;
+  assign pop = released ? data_pop && active : read_state == STREAM && head_valid && !marker_seen;
+  assign word_valid = pop && !released;
+
+  always_ff @(posedge clk) begin
+    if (reset) begin
+      read_state <= RESTART;
+      restart_count <= '0;
+      overflow_meta <= 1'b0;
+      overflow_sync <= 1'b0;
+    end else begin
+      overflow_meta <= overflow;
+      overflow_sync <= overflow_meta;
+      if (delay_write) begin
+        read_state <= RESTART;
+        restart_count <= '0;
+      end else begin
+        case (read_state)
+          RESTART: begin
+            restart_count <= restart_count + 2'd1;
+            if (restart_count == 2'(RESTART_CYCLES - 1)) read_state <= FILL;
+          end
+          FILL: if (level >= 4'(START_LEVEL)) read_state <= STREAM;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // TRAINING
+  logic cal_busy, cal_done, cal_fail_even, cal_fail_odd;
+  logic scan_busy, scan_fail;
+  logic framed, marker;
+
+  offset_cal calibration (
+    .clk(clk), .reset(reset), .start(cal_start && active), .word_valid(word_valid), .word(head),
+    .trim_even(trim_even), .trim_odd(trim_odd), .trim_write(trim_write), .busy(cal_busy),
+    .done(cal_done), .fail_even(cal_fail_even), .fail_odd(cal_fail_odd)
+  );
+
+  deskew scan (
+    .clk(clk), .reset(reset), .start(scan_start && active && cal_done), .word_valid(word_valid),
+    .word(head), .ui_codes(ui_codes), .delay_code(delay_code), .code_write(delay_write),
+    .busy(scan_busy), .done(scan_done), .fail(scan_fail),
+    .centre2_even(centre2_even), .centre2_odd(centre2_odd)
+  );
+
+  word_align align (
+    .clk(clk), .reset(reset), .start(framing_start && active && scan_done), .word_valid(word_valid),
+    .word(head), .slip_gray(slip_gray), .slip(slip), .framed(framed), .marker(marker),
+    .marker_seen(marker_seen)
+  );
+
+  // FLAGS
+  logic flag_cal, flag_deskew, flag_marker, flag_align, flag_fifo;
+  logic marker_taken;
+
+  assign active = !(flag_cal || flag_deskew || flag_marker || flag_align || flag_fifo || align_fail);
+  assign marker_good = marker && marker_open && active;
+  assign trained = cal_done && scan_done && active;
+  assign ready = released && marker_taken && active;
+
+  always_ff @(posedge clk) begin
+    if (reset) begin
+      flag_cal <= 1'b0;
+      flag_deskew <= 1'b0;
+      flag_marker <= 1'b0;
+      flag_align <= 1'b0;
+      flag_fifo <= 1'b0;
+      marker_taken <= 1'b0;
+      hold_cycles <= '0;
+    end else begin
+      if ((cal_done && (cal_fail_even || cal_fail_odd)) || (cal_deadline && !cal_done)) flag_cal <= 1'b1;
+      if ((scan_done && scan_fail) || (scan_deadline && active && !scan_done)) flag_deskew <= 1'b1;
+      if (marker && !marker_open) flag_marker <= 1'b1;
+      if (marker_good) marker_taken <= 1'b1;
+      if (marker_deadline && active && !marker_taken) flag_marker <= 1'b1;
+      if (align_fail) flag_align <= 1'b1;
+      // After the final code, lane_fifo must neither overflow nor run dry under a released link.
+      if (scan_done && read_state == STREAM && !delay_write && overflow_sync) flag_fifo <= 1'b1;
+      if (released && active && !head_valid) flag_fifo <= 1'b1;
+      if (marker_taken && !released && hold_cycles != 4'd15) hold_cycles <= hold_cycles + 4'd1;
+    end
+  end
+
+  // DATA
+  logic check_locked, check_checked;
+  logic [15:0] check_errors;
+  logic [4:0] word_errors;
+
+  prbs_check #(.WIDTH(16)) data_check (
+    .clk(clk), .reset(reset), .valid(pop && released && check_pattern != 2'd0),
+    .order15(check_pattern == 2'd2), .data(head),
+    .locked(check_locked), .checked(check_checked), .errors(check_errors)
+  );
+
+  always_comb begin
+    word_errors = '0;
+    for (int i = 0; i < 16; i++) word_errors = word_errors + 5'(check_errors[i]);
+  end
+
+  always_ff @(posedge clk) begin
+    if (reset) begin
+      rx_data <= '0;
+      error_count <= '0;
+    end else begin
+      if (pop && released) rx_data <= head;
+      if (check_checked && word_errors != '0)
+        error_count <= (error_count > 16'hFFFF - 16'(word_errors)) ? 16'hFFFF : error_count + 16'(word_errors);
+    end
+  end
+
+  assign status = {3'b000, flag_fifo, flag_align, flag_marker, flag_deskew, flag_cal,
+                   1'b0, check_locked, scan_busy || cal_busy, ready, marker_taken, framed, scan_done, cal_done};
+
+endmodule
