@@ -1,0 +1,319 @@
+rx front end offset over mismatch: trim search and trip points of both slicers
+.include header.spice
+.include cells.spice
+
+.param padcm=0.35
+.param term_code=4
+.param span=0.08
+.param halvings=9
+.param trimmed_span=0.02
+.param trimmed_halvings=7
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vclk vclk 0 {vdd}
+ibias vdd bias 20u
+vspan span 0 {span}
+vhalvings halvings 0 {halvings}
+vtrimmed_span trimmed_span 0 {trimmed_span}
+vtrimmed_halvings trimmed_halvings 0 {trimmed_halvings}
+
+* PADS
+* The far-end terminated line looks like 50 ohm from each pad, so a source difference of 2x gives
+* about x across the pads; the ratio is measured below.
+vx x 0 0
+vpadcm padcm 0 {padcm}
+bsrcp srcp 0 v = v(padcm) + v(x)
+bsrcn srcn 0 v = v(padcm) - v(x)
+rsrcp srcp padp 50
+rsrcn srcn padn 50
+vt2 t2 0 {vdd * (floor(term_code / 4) - 2 * floor(term_code / 8))}
+vt1 t1 0 {vdd * (floor(term_code / 2) - 2 * floor(term_code / 4))}
+vt0 t0 0 {vdd * (term_code - 2 * floor(term_code / 2))}
+
+* FRONT END
+xesdp padp vdd 0 pad_esd
+xesdn padn vdd 0 pad_esd
+xterm padp padn cm t2 t1 t0 vdd 0 rx_term
+xpre padp padn outp outn bias vdd 0 rx_preamp
+cwire_padp padp 0 15f
+cwire_padn padn 0 15f
+cwire_outp outp 0 8f
+cwire_outn outn 0 8f
+
+* SLICER CLOCKS
+* The even slicer decides at the falling edge of ckb (near k + 0.15 ns), the odd one at the
+* falling edge of cka (near k + 0.65 ns).
+vck cksrc 0 pulse(0 {vdd} 0.1n 30p 30p 470p 1n)
+rck cksrc ckin 50
+xphase ckin 0 cka ckb vclk 0 tx_splitter
+cwire_cka cka 0 12f
+cwire_ckb ckb 0 12f
+
+* SLICERS AND TRIM CODES
+xeven outp outn ckb qe qbe te5 te4 te3 te2 te1 te0 vdd 0 rx_slicer
+xodd outp outn cka qo qbo to5 to4 to3 to2 to1 to0 vdd 0 rx_slicer
+vte5 te5 0 {vdd}
+vte4 te4 0 0
+vte3 te3 0 0
+vte2 te2 0 0
+vte1 te1 0 0
+vte0 te0 0 0
+vto5 to5 0 {vdd}
+vto4 to4 0 0
+vto3 to3 0 0
+vto2 to2 0 0
+vto1 to1 0 0
+vto0 to0 0 0
+
+* Q LOADS, A DESERIALISER LATCH INPUT AND WIRE
+xlqe1 lqe qe vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlqe2 lqe qe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xlqbe1 lqbe qbe vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlqbe2 lqbe qbe 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xlqo1 lqo qo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlqo2 lqo qo 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xlqbo1 lqbo qbo vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xlqbo2 lqbo qbo 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+cwire_qo qo 0 10f
+cwire_qbo qbo 0 10f
+cwire_qe qe 0 10f
+cwire_qbe qbe 0 10f
+
+.control
+set num_threads=1
+save v(qe) v(qo) v(padp) v(padn) v(vdd) v(span) v(halvings) v(trimmed_span) v(trimmed_halvings)
+op
+let vsup = v(vdd)
+let span = v(span)
+let halvings = v(halvings)
+let trimmed_span = v(trimmed_span)
+let trimmed_halvings = v(trimmed_halvings)
+set vsup = "$&vsup"
+set span = "$&span"
+set halvings = "$&halvings"
+set trimmed_span = "$&trimmed_span"
+set trimmed_halvings = "$&trimmed_halvings"
+
+* PAD RATIO
+alter vx dc = 0.01
+op
+let ratio = (v(padp) - v(padn)) / (2 * 0.01)
+set ratio = "$&ratio"
+
+* SEARCH PLAN
+* Steps 0 to 5 are the successive approximation of both trims at zero input. Step 6 decides at
+* the final codes, step 7 at the neighbour on the side where the decision should change (the
+* code above after a zero, below after a one). Then come four bisections of the pad difference:
+* even and odd at code 32, even and odd at the codes found. The state is kept in shell variables
+* because every analysis starts a new plot.
+set code_even = 0
+set code_odd = 0
+set final_even = -1
+set final_odd = -1
+set next_even = -1
+set next_odd = -1
+set lower = -$span
+set upper = $span
+set unmeasured = 0
+set trip0 = 0
+set trip1 = 0
+set trip2 = 0
+set trip3 = 0
+let steps = 8 + 2 * $halvings + 2 * $trimmed_halvings
+set steps = "$&steps"
+set step = 0
+let step = 0
+while step < $steps
+  destroy all
+  let step = $step
+  let code_even = $code_even
+  let code_odd = $code_odd
+  let halvings = $halvings
+  let trimmed_halvings = $trimmed_halvings
+
+  * CODES AND PAD DIFFERENCE FOR THIS STEP
+  let x = 0
+  let run_even = code_even
+  let run_odd = code_odd
+  let search = -1
+  let last = -1
+  if step < 6
+    let weight = 2 ^ (5 - step)
+    let run_even = code_even + weight
+    let run_odd = code_odd + weight
+  end
+  if step = 7
+    let run_even = min(code_even + 1, 63)
+    let run_odd = min(code_odd + 1, 63)
+    if $final_even = 1
+      let run_even = max(code_even - 1, 0)
+    end
+    if $final_odd = 1
+      let run_odd = max(code_odd - 1, 0)
+    end
+  end
+  if step >= 8
+    let x = ($lower + $upper) / 2
+    let search = floor((step - 8) / halvings)
+    let last = 7 + (search + 1) * halvings
+    if step >= 8 + 2 * halvings
+      let search = 2 + floor((step - 8 - 2 * halvings) / trimmed_halvings)
+      let last = 7 + 2 * halvings + (search - 1) * trimmed_halvings
+    end
+    if search < 2
+      let run_even = 32
+      let run_odd = 32
+    end
+  end
+  set x = "$&x"
+  set search = "$&search"
+  set last = "$&last"
+  set run_even = "$&run_even"
+  set run_odd = "$&run_odd"
+  alter vx dc = $&x
+  let remaining = run_even
+  let remaining_odd = run_odd
+  let weight = 32
+  let level = $vsup * floor(remaining / weight)
+  alter vte5 dc = $&level
+  let level = $vsup * floor(remaining_odd / weight)
+  alter vto5 dc = $&level
+  let remaining = remaining - weight * floor(remaining / weight)
+  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+  let weight = 16
+  let level = $vsup * floor(remaining / weight)
+  alter vte4 dc = $&level
+  let level = $vsup * floor(remaining_odd / weight)
+  alter vto4 dc = $&level
+  let remaining = remaining - weight * floor(remaining / weight)
+  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+  let weight = 8
+  let level = $vsup * floor(remaining / weight)
+  alter vte3 dc = $&level
+  let level = $vsup * floor(remaining_odd / weight)
+  alter vto3 dc = $&level
+  let remaining = remaining - weight * floor(remaining / weight)
+  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+  let weight = 4
+  let level = $vsup * floor(remaining / weight)
+  alter vte2 dc = $&level
+  let level = $vsup * floor(remaining_odd / weight)
+  alter vto2 dc = $&level
+  let remaining = remaining - weight * floor(remaining / weight)
+  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+  let weight = 2
+  let level = $vsup * floor(remaining / weight)
+  alter vte1 dc = $&level
+  let level = $vsup * floor(remaining_odd / weight)
+  alter vto1 dc = $&level
+  let remaining = remaining - weight * floor(remaining / weight)
+  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+  let level = $vsup * remaining
+  alter vte0 dc = $&level
+  let level = $vsup * remaining_odd
+  alter vto0 dc = $&level
+
+  * SECOND DECISION OF EACH SLICER
+  * The first decision after the operating point is discarded: the latch starts from the
+  * operating point's state, not from a decision.
+  tran 20p 2.6n
+  let q_even = -1
+  let q_odd = -1
+  meas tran q_even find v(qe) at=2.05n
+  meas tran q_odd find v(qo) at=2.55n
+  let unmeasured = $unmeasured
+  if q_even < -0.1
+    let unmeasured = unmeasured + 1
+  end
+  if q_odd < -0.1
+    let unmeasured = unmeasured + 1
+  end
+  let one_even = 0
+  let one_odd = 0
+  if q_even > $vsup / 2
+    let one_even = 1
+  end
+  if q_odd > $vsup / 2
+    let one_odd = 1
+  end
+
+  * UPDATE
+  * A larger code gives more ones, so a trial bit stays while the decision is still zero.
+  let step = $step
+  let search = $search
+  if step < 6
+    if one_even = 0
+      set code_even = $run_even
+    end
+    if one_odd = 0
+      set code_odd = $run_odd
+    end
+  end
+  if step = 6
+    set final_even = "$&one_even"
+    set final_odd = "$&one_odd"
+  end
+  if step = 7
+    set next_even = "$&one_even"
+    set next_odd = "$&one_odd"
+  end
+  if step >= 8
+    let one = one_even
+    if search = 1
+      let one = one_odd
+    end
+    if search = 3
+      let one = one_odd
+    end
+    if one = 1
+      set upper = $x
+    else
+      set lower = $x
+    end
+    if step = $last
+      let found = ($lower + $upper) / 2
+      set trip$search = "$&found"
+      let edge = $span
+      if search >= 2
+        let edge = $trimmed_span
+      end
+      if abs(found) > 0.99 * edge
+        echo "trip point of search $search at the edge of its span"
+        let unmeasured = unmeasured + 1
+      end
+      let edge = $span
+      if search >= 1
+        let edge = $trimmed_span
+      end
+      set lower = -$&edge
+      set upper = $&edge
+    end
+  end
+  set unmeasured = "$&unmeasured"
+  let step = step + 1
+  set step = "$&step"
+end
+
+* FIGURES
+if $unmeasured > 0
+  echo "offset_frontend: $unmeasured searches failed, no figures"
+  quit 1
+end
+let even_before_mv = 2000 * $ratio * $trip0
+let odd_before_mv = 2000 * $ratio * $trip1
+let even_trimmed_mv = 2000 * $ratio * $trip2
+let odd_trimmed_mv = 2000 * $ratio * $trip3
+echo "pad_ratio = $ratio"
+echo "even_before_mv = $&even_before_mv"
+echo "odd_before_mv = $&odd_before_mv"
+echo "even_trimmed_mv = $&even_trimmed_mv"
+echo "odd_trimmed_mv = $&odd_trimmed_mv"
+echo "even_code = $code_even"
+echo "odd_code = $code_odd"
+echo "even_final_decision = $final_even"
+echo "odd_final_decision = $final_odd"
+echo "even_next_decision = $next_even"
+echo "odd_next_decision = $next_odd"
+.endc
+.end
