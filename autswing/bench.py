@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,6 +29,9 @@ PHASES = (("ck1g", 1e-9, 1.0e-9), ("ck500", 2e-9, 1.5e-9), ("ck250", 4e-9, 2.5e-
 # Words change 1 ns after a ck250 falling edge. The aggressor's edges fall about half a UI
 # after the victim's, where its near-end crosstalk lands in the middle of the victim's eye.
 WORD_LAUNCH = 1.5e-9
+# The serializer launches word 0's first bit at the ck1g rising edge 3.5 ns after the ck250
+# falling edge at 0.5 ns.
+FIRST_LAUNCH = 4.0e-9
 AGGRESSOR_LAUNCH = 0.4e-9
 
 # LANE RUNS
@@ -36,20 +40,26 @@ AGGRESSOR_LAUNCH = 0.4e-9
 # edge. The AC-coupled clock buffer and the delay line's bias then take about 20 ns to settle,
 # so the first 20 ns are preamble.
 CLOCK_START = 0.8e-9
-PATHS_WORDS = 7
-PATHS_SETTLE = 20e-9
 LANE_BITS = 192
 EYE_START = 20e-9
 EYE_LATENCY = 128
 COMPARE_START = 20e-9
 MAX_LATENCY = 64
-# A 25 ps step bound keeps the data edges resolved by the error control at a quarter of
-# the cost of 2 ps.
+# The lane's sources are behavioural PWLs of time, which set no breakpoints. At each corner
+# of a source's edge ngspice cuts the next step to a tenth and the order to one, and those
+# corners cost about a third of the lane's time steps. Steps stay at 25 ps or less, because
+# the delayed slicer clock moves by up to 40 ps at 50 ps.
 TRAN_STEP = 25e-12
+TRAN_MAX_STEP = 25e-12
 # The deserialiser's words are read at the falling edge of its lane clock, as rx_gearbox
 # takes them.
 SAMPLE_EDGE = -1
 SAMPLE_DELAY = 0.0
+
+# PARALLEL DECKS
+# Independent decks run side by side, each ngspice on one thread in its own folder.
+# AUTSWING_JOBS lowers the count on a shared machine.
+WORKERS = int(os.environ.get("AUTSWING_JOBS", "4"))
 
 
 class BenchError(RuntimeError):
@@ -70,6 +80,21 @@ class Context:
             return deck.run(BENCH / bench, self.folder / tag, self.header, self.netlists, params, may_fail)
         except deck.DeckError as error:
             raise BenchError(f"{tag}: {error}") from error
+
+    def run_all(self, decks, workers=None):
+        """Run (bench, tag, params) decks side by side; their figures by tag. Every deck runs
+        to its end, and any failure fails the call."""
+        with ThreadPoolExecutor(max_workers=max(1, workers or WORKERS)) as pool:
+            futures = {tag: pool.submit(self.run, bench, tag, params) for bench, tag, params in decks}
+        found, failures = {}, []
+        for tag, future in futures.items():
+            try:
+                found[tag] = future.result()
+            except BenchError as error:
+                failures.append(str(error))
+        if failures:
+            raise BenchError("; ".join(failures))
+        return found
 
 
 def context(corner_name):
@@ -148,22 +173,44 @@ class Codes:
     trim_odd: int = TRIM_MID
 
 
-def clock_sources(vdd):
-    """The six TX phases and their complements through 50 ohm, as the serializer needs them."""
+def source(name, node, points, behavioural):
+    """Ideal source of the given (time, level) points behind 50 ohm."""
+    if behavioural and len(points) > 1:
+        # ngspice's pwl() goes on along its last segment, so the last level is held to 1 s.
+        held = points + [(points[-1][0] + 1.0, points[-1][1])]
+        body = ", ".join(f"{time:.5e}, {level:.4g}" for time, level in held)
+        line = f"b{name} {node}_s 0 v=pwl(time, {body})"
+    else:
+        line = f"v{name} {node}_s 0 pwl({' '.join(f'{time:.5e} {level:.4g}' for time, level in points)})"
+    return [line, f"r{name} {node}_s {node} 50"]
+
+
+def clock_sources(vdd, stop=None):
+    """The six TX phases and their complements through 50 ohm, as the serializer needs them;
+    given STOP, as behavioural sources up to that time."""
     lines = []
     for name, period, rise in PHASES:
         half = period / 2 - SOURCE_EDGE
         for suffix, offset in (("", 0.0), ("b", period / 2)):
             node = f"{name}{suffix}"
             start = (rise + offset - SOURCE_EDGE / 2) % period
-            lines.append(
-                f"v{node} {node}_s 0 pulse(0 {vdd} {start:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {half:.4e} {period:.4e})"
-            )
-            lines.append(f"r{node} {node}_s {node} 50")
+            if stop is None:
+                lines.append(
+                    f"v{node} {node}_s 0 pulse(0 {vdd} {start:.4e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {half:.4e} {period:.4e})"
+                )
+                lines.append(f"r{node} {node}_s {node} 50")
+                continue
+            points = [(0.0, 0.0)]
+            edge = start
+            while edge < stop:
+                points += [(edge, 0.0), (edge + SOURCE_EDGE, vdd), (edge + period / 2, vdd),
+                           (edge + period / 2 + SOURCE_EDGE, 0.0)]
+                edge += period
+            lines += source(node, node, points, True)
     return lines
 
 
-def pwl(name, node, bits, period, start, vdd):
+def pwl(name, node, bits, period, start, vdd, behavioural=False):
     """Bit source through 50 ohm: bit k from START + k PERIOD, bit 0 from time zero."""
     points = [(0.0, vdd * bits[0])]
     for index in range(1, len(bits)):
@@ -171,8 +218,7 @@ def pwl(name, node, bits, period, start, vdd):
             instant = start + index * period - SOURCE_EDGE / 2
             points.append((instant, vdd * bits[index - 1]))
             points.append((instant + SOURCE_EDGE, vdd * bits[index]))
-    body = " ".join(f"{time:.5e} {level:.4g}" for time, level in points)
-    return [f"v{name} {node}_s 0 pwl({body})", f"r{name} {node}_s {node} 50"]
+    return source(name, node, points, behavioural)
 
 
 def static_bits(prefix, value, width, vdd):
@@ -182,12 +228,12 @@ def static_bits(prefix, value, width, vdd):
 def stimulus(ctx, serial, aggressor, codes, stop, reset_release=2e-9):
     """Bench sources of the lane deck: clocks, parallel data, aggressor, codes and reset."""
     vdd = ctx.vdd
-    lines = clock_sources(vdd)
+    lines = clock_sources(vdd, stop)
     words = len(serial) // 8
     for lane in range(8):
         lane_bits = [serial[8 * word + lane] for word in range(words)]
-        lines += pwl(f"d{lane}", f"d{lane}", lane_bits, WORD, WORD_LAUNCH, vdd)
-    lines += pwl("agd", "agd", aggressor, UI, AGGRESSOR_LAUNCH, vdd)
+        lines += pwl(f"d{lane}", f"d{lane}", lane_bits, WORD, WORD_LAUNCH, vdd, behavioural=True)
+    lines += pwl("agd", "agd", aggressor, UI, AGGRESSOR_LAUNCH, vdd, behavioural=True)
     lines += static_bits("c", codes.dac, 5, vdd)
     lines += static_bits("t", codes.term, 3, vdd)
     lines += static_bits("te", codes.trim_even, 6, vdd)
@@ -197,7 +243,7 @@ def stimulus(ctx, serial, aggressor, codes, stop, reset_release=2e-9):
     lines.append("rrst rst_s rst 50")
     lines.append(f"vcidle cidle_s 0 pwl(0 {vdd} {CLOCK_START:.3e} {vdd} {CLOCK_START + SOURCE_EDGE:.3e} 0)")
     lines.append("rcidle cidle_s cidle 50")
-    lines.append(f".tran {TRAN_STEP:.3e} {stop:.4e}")
+    lines.append(f".tran {TRAN_STEP:.3e} {stop:.4e} 0 {TRAN_MAX_STEP:.3e}")
     return "\n".join(lines) + "\n"
 
 
@@ -253,37 +299,11 @@ def centring_error(instants, centre):
     return max(abs(offset) for offset in offsets)
 
 
-def clock_pattern(words):
-    return [bit for _ in range(words) for bit in (1, 0, 1, 0, 1, 0, 1, 0)]
+def lane(ctx, codes, model_dir, aperture):
+    """The transistor lane on the trained codes, and the model's slicer-input eye for the very
+    bits it carries."""
+    from . import model_runs
 
-
-def lane_delay_code(ctx, codes, delays):
-    """Delay code that puts the slicers' decisions at the slicer-input eye centre, from a short
-    alternating-pattern run at code 0 and the delay line's own steps."""
-    words = PATHS_WORDS
-    serial = clock_pattern(words)
-    aggressor = prbs(15, 8 * words)
-    probe = Codes(codes.term, codes.dac, 0)
-    waves, _ = run_lane(ctx, "paths", serial, aggressor, probe, words * WORD)
-    start = PATHS_SETTLE
-    edges = measure.crossings(waves["time"], waves["slicer"], 0.0)
-    edges = edges[edges > start]
-    even, odd = decisions(waves, ctx.vdd, start)
-    if edges.size < 8 or even.size < 2 or odd.size < 2:
-        raise BenchError("paths: too few data crossings or clock edges at the slicers")
-    crossing = circular_mean(edges)
-    decision = circular_mean(np.concatenate([even, odd]))
-    needed = (crossing + UI / 2 - decision) % UI
-    relative = [delay - delays[0] for delay in delays]
-    return measure.centring_code(relative, needed, UI), crossing, decision
-
-
-def circular_mean(instants):
-    angle = 2 * np.pi * np.asarray(instants) / UI
-    return (np.arctan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)) % 1.0 * UI
-
-
-def lane(ctx, codes):
     serial = prbs(7, LANE_BITS)
     aggressor = prbs(15, LANE_BITS + 64, seed=0x2A5F)
     stop = LANE_BITS * UI
@@ -302,7 +322,18 @@ def lane(ctx, codes):
         figures[f"{name}_eye_width_ui"] = width
         if name == "slicer":
             even, odd = decisions(waves, ctx.vdd, EYE_START)
-            figures["centring_error_ui"] = centring_error(np.concatenate([even, odd]), centre)
+            figures["centring_error_ui"] = centring_error(np.concatenate([even, odd]) + aperture, centre)
+
+    # MODEL AGAINST TRANSISTORS
+    # The model's waveform starts at the first bit's launching edge; the aggressor bit of the
+    # same instant is the one launched FIRST_LAUNCH later in the lane deck.
+    shift = round(FIRST_LAUNCH / UI)
+    time, value = model_runs.waveform(model_dir, serial, aggressor[shift:], FIRST_LAUNCH)
+    height, width, _ = measure.eye(time, value, UI, EYE_START, stop - 2 * UI, serial, EYE_LATENCY)
+    figures["model_slicer_eye_height_mv"] = 1000 * height
+    figures["model_slicer_eye_width_ui"] = width
+    figures["eye_height_error_pct"] = 100 * abs(height / (figures["slicer_eye_height_mv"] / 1000) - 1)
+    figures["eye_width_error_pct"] = 100 * abs(width / figures["slicer_eye_width_ui"] - 1)
 
     powers = supply_powers(supplies, ctx.vdd, EYE_START, stop)
     figures["energy_pj_per_bit"] = measure.energy_per_bit(powers, BIT_RATE, SUPPLY_WEIGHTS)
@@ -317,42 +348,49 @@ def renamed(found, tag, names):
     return {printed: need(found, name, tag) for name, printed in names.items()}
 
 
+def block_decks(ctx, codes):
+    trims = {"term_code": codes.term}
+    decks = [("tx_bridge_loop.sp", f"loop{dac_code}", dict(trims, code=dac_code)) for dac_code in (0, 31)]
+    decks += [("tx_dac.sp", "dac", None), ("tx_serializer.sp", "serializer", None)]
+    for padcm in (300, 400):
+        params = {"padcm": padcm / 1000}
+        decks += [("rx_preamp_ac.sp", f"preamp{padcm}", params), ("rx_frontend.sp", f"frontend{padcm}", params)]
+    decks.append(("rx_slicer_trim.sp", "slicer_trim", None))
+    decks += [("rx_deser.sp", f"deser{amplitude}", {"amp": f"{amplitude}m"}) for amplitude in (60, 2)]
+    decks += [("channel.sp", "channel", None), ("clk_buffer.sp", "clk_buffer", None)]
+    if ctx.process != "tt":
+        decks += [("tx_bridge_powerup.sp", f"powerup_{label}", dict(trims, code=codes.dac, mode=mode))
+                  for mode, label in ((0, "idle"), (1, "data"))]
+    return decks
+
+
 def block_figures(ctx, codes):
     """The review's block benches at this corner, with the corner's trim codes."""
+    found = ctx.run_all(block_decks(ctx, codes))
     figures = {}
-    trims = {"term_code": codes.term}
     for dac_code in (0, 31):
-        found = ctx.run("tx_bridge_loop.sp", f"loop{dac_code}", dict(trims, code=dac_code))
-        figures.update(renamed(found, f"loop{dac_code}", {
+        figures.update(renamed(found[f"loop{dac_code}"], f"loop{dac_code}", {
             "cm_phase_margin_deg": f"cm_phase_margin_code{dac_code}_deg",
             "cm_unity_hz": f"cm_unity_code{dac_code}_hz",
             "cm_phase_margin_idle_deg": f"cm_phase_margin_idle_code{dac_code}_deg",
         }))
-    found = ctx.run("tx_dac.sp", "dac")
-    figures.update(renamed(found, "dac", {name: name for name in (
+    figures.update(renamed(found["dac"], "dac", {name: name for name in (
         "dac_lsb_pct_max", "dac_range_low_pct", "dac_range_high_pct", "dac_monotonic", "dac_power_mw")}))
-    found = ctx.run("tx_serializer.sp", "serializer")
-    figures.update(renamed(found, "serializer", {name: name for name in (
+    figures.update(renamed(found["serializer"], "serializer", {name: name for name in (
         "serializer_errors", "serializer_bits", "clk_to_q_ps", "clk_to_q_min_ps", "clk_to_q_max_ps")}))
     for padcm in (300, 400):
-        params = {"padcm": padcm / 1000}
-        found = ctx.run("rx_preamp_ac.sp", f"preamp{padcm}", params)
-        figures.update(renamed(found, f"preamp{padcm}", {name: f"{name}_cm{padcm}" for name in (
+        figures.update(renamed(found[f"preamp{padcm}"], f"preamp{padcm}", {name: f"{name}_cm{padcm}" for name in (
             "preamp_gain", "preamp_bw_ghz", "preamp_out_cm_mv", "headroom_mv")}))
-        found = ctx.run("rx_frontend.sp", f"frontend{padcm}", params)
-        figures.update(renamed(found, f"frontend{padcm}", {name: f"{name}_cm{padcm}" for name in (
+        figures.update(renamed(found[f"frontend{padcm}"], f"frontend{padcm}", {name: f"{name}_cm{padcm}" for name in (
             "slicer_errors", "slicer_ck_to_q_ps", "slicer_errors_small", "slicer_ck_to_q_small_ps")}))
-    found = ctx.run("rx_slicer_trim.sp", "slicer_trim")
-    figures.update(renamed(found, "slicer_trim", {name: name for name in (
+    figures.update(renamed(found["slicer_trim"], "slicer_trim", {name: name for name in (
         "trim_lsb_mv_max", "trim_range_low_mv", "trim_range_high_mv", "trim_monotonic")}))
     for amplitude in (60, 2):
-        found = ctx.run("rx_deser.sp", f"deser{amplitude}", {"amp": f"{amplitude}m"})
-        figures.update(renamed(found, f"deser{amplitude}", {
+        figures.update(renamed(found[f"deser{amplitude}"], f"deser{amplitude}", {
             "deser_errors": f"deser_errors_{amplitude}mv", "deser_bits_compared": f"deser_bits_{amplitude}mv",
             "setup_slack_ps_min": f"deser_setup_slack_{amplitude}mv_ps",
             "hold_slack_ps_min": f"deser_hold_slack_{amplitude}mv_ps"}))
-    found = ctx.run("channel.sp", "channel")
-    figures.update(renamed(found, "channel", {name: name for name in (
+    figures.update(renamed(found["channel"], "channel", {name: name for name in (
         "channel_loss_db_1ghz", "channel_pads_loss_db_1ghz", "channel2_loss_db_1ghz")}))
     try:
         checked = channel.check(ctx.folder / "channel")
@@ -360,32 +398,33 @@ def block_figures(ctx, codes):
         raise BenchError(f"channel: {error}") from error
     for name in ("channel_pulse_error_pct", "channel_delay_ps", "channel_next_db_1ghz", "channel_fext_db_1ghz"):
         figures[name] = checked[name]
-    found = ctx.run("clk_buffer.sp", "clk_buffer")
-    figures.update(renamed(found, "clk_buffer", {
+    figures.update(renamed(found["clk_buffer"], "clk_buffer", {
         "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",
         "clk_buffer_delay_ps": "clk_buffer_delay_ps", "power_uw": "clk_buffer_power_uw"}))
     if ctx.process != "tt":
-        for mode, label in ((0, "idle"), (1, "data")):
-            found = ctx.run("tx_bridge_powerup.sp", f"powerup_{label}", dict(trims, code=codes.dac, mode=mode))
-            figures.update(renamed(found, f"powerup_{label}", {
+        for label in ("idle", "data"):
+            figures.update(renamed(found[f"powerup_{label}"], f"powerup_{label}", {
                 "cm_settle_ns": f"cm_settle_{label}_ns", "cm_error_mv": f"cm_error_{label}_mv",
                 "cm_ripple_mv": f"cm_ripple_{label}_mv"}))
     return figures
 
 
 def trims_and_delay(ctx):
+    """Both trims, with the delay line's deck running beside them."""
     figures = {}
-    term_code, term_ohm = trim_termination(ctx)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        delay_run = pool.submit(delay_line, ctx) if WORKERS > 1 else None
+        term_code, term_ohm = trim_termination(ctx)
+        dac_code, swing, cm, near_cm = trim_swing(ctx, term_code)
+        delays = delay_run.result() if delay_run else delay_line(ctx)
     figures["term_code"] = term_code
     figures["term_ohm"] = term_ohm
 
-    dac_code, swing, cm, near_cm = trim_swing(ctx, term_code)
     figures["dac_code"] = dac_code
     figures["swing_mv"] = swing
     figures["common_mode_mv"] = cm
     figures["near_common_mode_mv"] = near_cm
 
-    delays = delay_line(ctx)
     largest, smallest, span = measure.delay_steps(delays)
     figures["delay_step_max_ps"] = largest * 1e12
     figures["delay_step_min_ps"] = smallest * 1e12
@@ -394,28 +433,31 @@ def trims_and_delay(ctx):
     return figures, Codes(term_code, dac_code, 0), delays
 
 
-def place_clock(ctx, codes, delays):
-    codes.delay, crossing, decision = lane_delay_code(ctx, codes, delays)
-    return {
-        "delay_code": codes.delay,
-        "slicer_crossing_phase_ps": crossing * 1e12,
-        "decision_phase_code0_ps": decision * 1e12,
-    }
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("blocks", "lane"))
     parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
     args = parser.parse_args(argv)
     ctx = context(args.corner)
+    # Imported here because both import this module.
+    from . import model_params, model_runs
+
+    model_dir = ctx.folder / "model"
     try:
         figures, codes, delays = trims_and_delay(ctx)
+        figures.update(model_params.measure_all(ctx, codes, delays))
         if args.mode == "blocks":
             figures.update(block_figures(ctx, codes))
+            figures["slicer_hysteresis_mv"] = figures["model_hysteresis_mv"]
+        figures.update(model_runs.train(model_dir, round(figures["model_delay_codes_per_ui"])))
+        if args.mode == "blocks":
+            figures.update(model_runs.statistical_eye(model_dir))
         else:
-            figures.update(place_clock(ctx, codes, delays))
-            figures.update(lane(ctx, codes))
+            codes.trim_even = int(figures["lane0_trim_even"])
+            codes.trim_odd = int(figures["lane0_trim_odd"])
+            codes.delay = int(figures["lane0_delay_code"])
+            figures["delay_code"] = codes.delay
+            figures.update(lane(ctx, codes, model_dir, figures["model_aperture_ps"] * 1e-12))
     except (BenchError, measure.MeasureError) as error:
         print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Process corners of the specification and the model header for a plain ngspice run."""
+"""Process corners of the specification, and the model header and ngspice start-up file of a run."""
 
 import os
 import tomllib
@@ -17,6 +17,17 @@ MODEL_FILES = (
     "continuous/models_capacitors.spice",
 )
 
+# SIGN-OFF'S NGSPICE SETTINGS
+# The same lines as the start-up file that signoff writes for its own runs. Without them a
+# design run reads the kit's models differently and its figures move by several percent.
+SPICEINIT = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+)
+
 
 def corners():
     with open(LIMITS, "rb") as handle:
@@ -32,7 +43,7 @@ def corner(name):
 
 
 def header(name, seed=None):
-    """Model header for a design run outside sign-off (sign-off writes its own)."""
+    """Model header of a design run, line for line the one that signoff writes at that corner."""
     entry = corner(name)
     process = FET[entry["process"]]
     res = entry.get("res")
@@ -41,7 +52,7 @@ def header(name, seed=None):
     combined = kit / "libs.tech" / "combined"
     mismatch = 1 if seed is not None else 0
     lines = [
-        f"* {name}",
+        f"* {name}" + (f" sample {seed}" if seed is not None else ""),
         f".param MC_MM_SWITCH={mismatch}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -57,8 +68,14 @@ def header(name, seed=None):
         f".include {combined}/corners/{process}/specialized_cells.spice",
         f".include {combined}/rescap/res_{res or 'typical'}__cap_{cap or 'typical'}.spice",
         f".include {combined}/rescap/res_{res or 'typical'}__cap_{cap or 'typical'}__lin.spice",
-        f".option seed={seed if seed is not None else 1}",
+        f".option seed={seed if seed is not None else 1} ",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    """Start-up file of a design run, the one that signoff gives its own runs."""
+    lines = list(SPICEINIT) + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     return "\n".join(lines) + "\n"

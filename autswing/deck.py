@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from . import corners
@@ -26,6 +27,27 @@ TIMEOUT = 3600
 
 class DeckError(RuntimeError):
     pass
+
+
+def design_init():
+    """Folder of the start-up file of design runs, the same as signoff's."""
+    folder = ROOT / "build" / "dev" / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ".spiceinit"
+    text = corners.spiceinit()
+    if not path.is_file() or path.read_text() != text:
+        staged = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        staged.write_text(text)
+        os.replace(staged, path)
+    return folder
+
+
+def environment():
+    """ngspice's environment: signoff's own start-up file under signoff, else the same lines."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SIGNOFF_DIR" not in os.environ:
+        env["SPICE_USERINIT_DIR"] = str(design_init())
+    return env
 
 
 def levels():
@@ -84,7 +106,7 @@ def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOU
         (folder / name).write_text(content)
     text = substitute(deck.read_text(), params or {})
     (folder / deck.name).write_text(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = environment()
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout

@@ -170,9 +170,3 @@ def delay_steps(delays):
         raise MeasureError("a delay line needs at least two codes")
     steps = np.diff(np.asarray(delays, dtype=float))
     return float(steps.max()), float(steps.min()), float(delays[-1] - delays[0])
-
-
-def centring_code(delays, target, ui):
-    """Code whose delay lies nearest TARGET modulo one unit interval."""
-    distance = [abs((delay - target + ui / 2) % ui - ui / 2) for delay in delays]
-    return nearest(distance, 0.0)

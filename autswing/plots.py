@@ -1,28 +1,81 @@
-"""Small PNG plots for the documents, from the waveforms of a lane run."""
+"""Eye plots for the documents, drawn from the lane bench's folder of one signoff run."""
 
 import argparse
+import csv
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure
+from . import bench, deck, measure
 from .prbs import prbs
 
+SIGNALS = {"pad": ("receiver pads", "pad_eye_height_mv", "pad_eye_width_ui"),
+           "slicer": ("slicer input", "slicer_eye_height_mv", "slicer_eye_width_ui")}
 
-def eye_plot(folder, out, signal, title):
+
+class PlotError(RuntimeError):
+    pass
+
+
+def run_name(folder):
+    """Words naming a signoff run from its bench folder (.../NAME[.sim.BENCH]/spec/lane/CORNER)."""
+    folder = Path(folder).resolve()
+    if folder.parent.name != "lane" or folder.parent.parent.name != "spec":
+        raise PlotError(f"{folder}: not the lane bench's folder of a signoff run (.../spec/lane/CORNER)")
+    configuration = folder.parent.parent.parent.name
+    command = "signoff sim" if ".sim." in configuration else "signoff run"
+    return f"{command} {configuration.split('.')[0]}, lane at {folder.name}"
+
+
+def netlist_kind(folder):
+    """What signoff simulated at that corner (schematic or extracted), from its values table."""
+    folder = Path(folder).resolve()
+    table = folder.parent.parent / "values.csv"
+    if not table.is_file():
+        raise PlotError(f"{table}: missing, so the netlist of the run is unknown")
+    with open(table, newline="") as handle:
+        kinds = {row["netlist"] for row in csv.DictReader(handle) if row["where"] == folder.name and row["netlist"]}
+    if not kinds:
+        raise PlotError(f"{table}: no row at {folder.name}")
+    return " and ".join(sorted(kinds))
+
+
+def printed_figures(folder):
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise PlotError(f"{log}: missing, so the run's own figures are unknown")
+    return deck.figures(log.read_text())
+
+
+def eye_plot(folder, out, signal):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    waves = measure.read_wrdata(f"{folder}/waves.txt", bench.WAVES)
+    label, height_name, width_name = SIGNALS[signal]
+    title = f"{run_name(folder)} ({netlist_kind(folder)})"
+    printed = printed_figures(folder)
+    missing = [name for name in (height_name, width_name) if name not in printed]
+    if missing:
+        raise PlotError(f"the run printed no {', '.join(missing)}")
+
+    # The bit count follows the run's own stop time, not today's bench.
+    waves = measure.read_wrdata(Path(folder) / "lane" / "waves.txt", bench.WAVES)
     time, value = waves["time"], waves[signal]
-    stop = time[-1] - 2 * bench.UI
-    serial = prbs(7, bench.LANE_BITS)
+    bits = round(time[-1] / bench.UI)
+    stop = bits * bench.UI - 2 * bench.UI
+    serial = prbs(7, bits)
     height, width, centre = measure.eye(time, value, bench.UI, bench.EYE_START, stop, serial, bench.EYE_LATENCY)
 
+    # A folder whose waves no longer give its printed figure (a later run, a changed eye) is refused.
+    if abs(1e3 * height - printed[height_name]) > 0.05 or abs(width - printed[width_name]) > 0.005:
+        raise PlotError(f"the waves give {1e3 * height:.2f} mV and {width:.3f} UI, the run printed "
+                        f"{printed[height_name]:.2f} mV and {printed[width_name]:.3f} UI")
+
     origin = centre - bench.UI
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     phases = np.linspace(0, 2 * bench.UI, 200)
     slot = origin + np.ceil((bench.EYE_START - origin) / bench.UI) * bench.UI
     while slot + 2 * bench.UI < stop:
@@ -30,7 +83,8 @@ def eye_plot(folder, out, signal, title):
         slot += bench.UI
     axes.set_xlabel("time in two unit intervals (ps)")
     axes.set_ylabel("differential voltage (mV)")
-    axes.set_title(f"{title}: height {1e3 * height:.0f} mV, width {width:.2f} UI", fontsize=9)
+    axes.set_title(f"{title}\n{label}: height {printed[height_name]:.1f} mV, "
+                   f"width {printed[width_name]:.2f} UI", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -38,14 +92,13 @@ def eye_plot(folder, out, signal, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder of a lane run, holding waves.txt")
+    parser.add_argument("folder", help="the lane bench's folder of a signoff run, e.g. build/signoff/autswing/spec/lane/tt_25C_1v80")
     parser.add_argument("out")
-    parser.add_argument("--signal", default="pad", choices=("pad", "slicer"))
-    parser.add_argument("--title", default="receiver pads")
+    parser.add_argument("--signal", default="pad", choices=tuple(SIGNALS))
     args = parser.parse_args(argv)
     try:
-        eye_plot(args.folder, args.out, args.signal, args.title)
-    except measure.MeasureError as error:
+        eye_plot(args.folder, args.out, args.signal)
+    except (PlotError, measure.MeasureError, OSError) as error:
         print(f"no plot: {error}", file=sys.stderr)
         return 1
     return 0

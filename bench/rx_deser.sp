@@ -139,7 +139,8 @@ save v(ck) v(ckb) v(de) v(do) v(ck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 save v(xdeser.odd500) v(xdeser.odd500b) v(xdeser.even500) v(xdeser.even500b) v(xdeser.even250) v(xdeser.even250b)
 save v(xdeser.evena) v(xdeser.evenb) v(xdeser.odda) v(xdeser.oddb)
 save v(xdeser.xodd500.state) v(xdeser.xeven500.state) v(xdeser.xeven250.state) v(xdeser.xodd250.state)
-tran 40p $&tstop
+* A 40 ps step decides a 2 mV input wrongly; 10 ps gives the figures of a 5 ps step.
+tran 10p $&tstop
 
 let half = supply / 2
 let tend = tstop - 1e-9

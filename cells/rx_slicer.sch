@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {STRONGARM, EVALUATES WHILE CK IS LOW} -400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=ck}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {clocked tail, on while ck is low; sized for the 1 GHz budget} 60 -610 0 0 0.2 0.2 {}
+T {clocked tail, on while ck is low; wide so a 2 mV input resolves within the bit at ss} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2 W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,6 +32,24 @@ C {lab_pin.sym} 420 -480 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 380 -450 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 420 -450 0 1 {name=l12 lab=vdd}
 T {matches M2} 460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M56 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 -270 0 1 {name=l305 lab=pb}
+C {lab_pin.sym} 820 -330 0 1 {name=l306 lab=pb}
+C {lab_pin.sym} 780 -300 0 0 {name=l307 lab=inp}
+C {lab_pin.sym} 820 -300 0 1 {name=l308 lab=vdd}
+T {kickback neutraliser, pb onto inp; half of M2, so its channel charge matches M2's gate-drain charge} 860 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=M57 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 -270 0 1 {name=l309 lab=pa}
+C {lab_pin.sym} 2020 -330 0 1 {name=l310 lab=pa}
+C {lab_pin.sym} 1980 -300 0 0 {name=l311 lab=inn}
+C {lab_pin.sym} 2020 -300 0 1 {name=l312 lab=vdd}
+T {matches M56, pa onto inn} 2060 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -250,7 +268,7 @@ C {lab_pin.sym} 3580 250 0 0 {name=l107 lab=latch}
 C {lab_pin.sym} 3620 250 0 1 {name=l108 lab=vss}
 T {output pull-down, half the pull-up} 3660 240 0 0 0.2 0.2 {}
 T {OFFSET TRIM} -400 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M28 W=1.55 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M28 W=1.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -258,8 +276,8 @@ C {lab_pin.sym} 20 530 0 1 {name=l109 lab=pa}
 C {lab_pin.sym} 20 470 0 1 {name=l110 lab=tail}
 C {lab_pin.sym} -20 500 0 0 {name=l111 lab=vtrima}
 C {lab_pin.sym} 20 500 0 1 {name=l112 lab=vdd}
-T {trim pair, 0.39 of the input pair gm: 1.7 mV a code at the pads} 60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M29 W=1.55 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {trim pair, 0.45 of the input pair width: 1.4 mV a code at the pads at tt, 40 mV range at ff} 60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M29 W=1.8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -137,3 +137,61 @@ its directed logic case passes.
        deskew uses it to join clipped runs. The blocks bench prints this count at each corner
        (``blocks.delay_codes_per_ui``).
      - Logic case at ff with the failing gap in mid-scan, not built yet.
+
+Third review
+------------
+
+The revised logic, model and benches were read again after the first lane, against the
+specification, the locked rows and the first lane's figures. The arithmetic was done by hand
+with one pointer count in Python, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - CI could not finish in 30 minutes. The first lane took 125 CPU minutes, with the lane
+       transient at 4.7 CPU seconds a bit, and the plan added the block figures in the lane
+       bench, the model runs, 30 offset samples, the logic bench, the flow and a fault at three
+       corners, about 375 CPU minutes against 240 on 8 cores.
+     - CI time
+     - The lane bench runs no block figures, the transient carries its preamble and at least
+       140 compared bits near a CPU second a bit, the blocks bench runs its decks side by side,
+       and faults are aimed at short benches.
+     - The clean-clone CI run and the CPU-time table in ``doc/cpu_time.rst``.
+   * - 15
+     - A 4-entry ``lane_fifo`` could not hold an early lane back. With two-flop Gray
+       synchronisers each way about three entries are always in flight, so a hold of one core
+       cycle for the marker drops a word.
+     - logic failures, rows 1 and 8
+     - ``lane_fifo`` has 8 entries and holds a lane for up to two core cycles.
+     - Logic case ``latency_align``, which holds one lane two core cycles and compares every
+       word.
+   * - 16
+     - Row 8 could not fail. The fixed TX timeline bounds the training figure near 7,700
+       cycles and at most 11,264, so even a reversed trim that flags every lane passes the row.
+     - row 8
+     - ``training_cycles`` is the cycle at which all eight lanes hold trained codes with no
+       flag, and the whole model run's length (above 20,000) when any lane flags or times out.
+     - Logic case ``offset_over_range``, which checks that the figure is the run's length.
+   * - 17
+     - The model could not represent the idle line that offset calibration runs on. With
+       b(k) = +-1 only, a held zero puts -80 mV on every slicer, beyond the trim range.
+     - rows 1 and 8
+     - b(k) takes -1, 0 and +1, with 0 while the TX idles, plus the bridge's residual idle
+       differential measured on transistors.
+     - Logic case ``tx_idle``, offset calibration on the model in every training run, and the
+       idle residual printed by the blocks bench (``blocks.model_v_idle_mv``).
+   * - 18
+     - A reset skew of 1,536 cycles could not flag. A receiver that late sees what it expects
+       in every phase, and calibration running to cycle 3,072 counts PRBS7 as idle.
+     - logic failures, silent mistraining
+     - Calibration is done by cycle 1,024 after the receiver's reset, and the marker must
+       arrive at the receiver's own cycle 16,383 within the guard plus the pipeline latency,
+       else the lane flags.
+     - Logic cases ``reset_skew_p1536`` and ``reset_skew_m1536``.

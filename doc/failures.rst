@@ -112,6 +112,72 @@ Deserialiser
 - **Bench loop hung at ss.** ngspice's ``meas ... when ... td=`` can return a crossing inside the
   time step that straddles ``td``, before ``td`` itself, so the bench's loop never advanced. It
   now retries with the next crossing and stops if time still does not advance.
-- **Slicer memory at ff.** With a 2 mV input at ff the slicers' decisions follow the previous
-  decision more than the input (61 of 136 deserialised bits wrong at trim code 32 in the blocks bench
-  of ``signoff run``), so the deserialiser bench fails there although the deserialiser copied every slicer decision. Listed in ``signoff/pending``.
+- **Small inputs at ff follow the previous decision.** With a 2 mV input at ff the front-end
+  bench decided 3 of 10 pad steps wrongly. The slicer alone has no memory to speak of (the
+  hysteresis deck gives 0.50, 0.20 and 0.20 mV at tt, ss and ff). The cause is the other slicer
+  on the same preamp output: its reset discharges its input-pair drains unequally and kicks
+  about -4 mV onto the shared node, with the sign of its own last decision, just as the first
+  slicer starts to integrate. A delayed reset through two series NMOS devices cured ff but
+  made ss fail a 2 mV step, and was dropped.
+- **Deserialiser bench time step.** The 61 of 136 wrong bits at ff with a 2 mV slicer input came
+  from the deck's 40 ps maximum step, which cannot resolve a 2 mV regeneration. At 10 ps the same
+  slicer gives 0 of 136. The deck's step is now bounded accordingly.
+
+Offset bench
+------------
+
+- **Trip point off by 2 mV.** A 50 ps transient step put the even trip 2 mV off. Steps are at
+  most 20 ps, which agrees with 10 ps within one bisection step.
+- **First decision after the operating point.** It depends on the latch's starting state, so the
+  bench reads the second decision of each slicer.
+- **Crossed trip points.** Bisecting both slicers at once, by switching the pad input between
+  their decisions, moved the input before the slicers had decided. The two bisections now run
+  one after the other.
+- **Search state lost.** ngspice ``let`` vectors vanish when an analysis starts a new plot, so the
+  search state is kept in shell variables.
+- **Deserialiser loads tripled the run time.** Four rx_demux2 cells on each slicer made a sample
+  three times slower; a deserialiser latch input load stands in, as in the trim bench.
+
+Model parameters
+----------------
+
+- **Trim step of the wrong sign.** A tracking-loop trim deck started with ``uic`` read -0.4 mV a
+  code at the slicer input instead of +3.5 mV, because the preamp had not settled. The deck
+  starts from the operating point.
+- **Aperture read after the end of the run at ss**, where clock to q is 604 ps. The decision is
+  read during reset, where the SR latch holds it.
+- **Kickback ripple on the pulse.** Clocked slicers loaded the preamp differently after a 1 and a
+  0 and left +-9 mV on the pulse's tail (4% of its peak). The pulse run holds the slicers as
+  loads, one in evaluation and one in reset.
+- **Model eye 0.07 UI too wide.** The pulse was the mean of one rising and one falling step,
+  both launched on ck1g rising edges, so it lost the transmitter's rise/fall skew (-25 to -27 ps
+  at tt and ff, -17 ps at ss) and the early departure of an edge one UI after another (-27,
+  -60 and -16 ps). The even/odd launch skew itself is only about 2 ps. The pulse run now steps
+  on both ck1g edges and in both directions, and the model applies the three measured edge
+  shifts to each edge. At ff the too-wide eye had left one lane with no failing code in its
+  whole scan, and training flagged it.
+- **Stage edges missed in the clock path.** The clock TX and package take about 590 ps at tt, so
+  a half-period search for each stage's edge found none. Each stage's edge is searched within
+  one period for its own polarity.
+
+Logic and model
+---------------
+
+- **Calibration flagged a good lane.** With a slicer's trip inside the noise of a trim code the
+  count at the final code came out 127 and then 136 of 256, and a fixed up-neighbour check
+  failed. The final code is measured again, the neighbour is taken on the side its count points
+  to, and a count within 64 of 128 at either code counts as a crossing.
+- **Deskew on the longest run chose wrong centres.** The model's open eye fails at only about one
+  code a UI, so a run could be longer than one UI, and clipped runs put even and odd 9 codes
+  apart. The scan is folded modulo the per-part UI register before the centre is taken.
+- **Slips were not repeatable.** Stepping back from code 63 to the final code swallows a lane
+  clock period, which moves the word boundary by 2 bits. The deserialiser, gearbox and FIFO
+  restart after the final code.
+- **A slicer with no failing code.** On the measured tt parameters one lane's even slicer passed
+  at every code, because its failing gap fell between two codes, and deskew flagged the lane.
+  Both slicers share the lane clock, so such a slicer now takes the other's centre; a slicer
+  that fails at every code still flags the lane.
+- **Verilator's $sscanf.** It returns -1 when a trailing ``%s`` finds nothing, even after a good
+  number, and keeps the old value on a bad number. The parameter reader splits lines into words
+  and checks each number's characters first.
+- **Reserved words.** ``edge`` and ``bins`` are SystemVerilog keywords and broke the parse.

@@ -48,8 +48,8 @@ module lane_eye;
   endfunction
 
   // SLICER-INPUT WAVEFORM
-  // t = 0 at the first bit's launching edge, the aggressor's bit k leaving aggressor_phase_ps
-  // after the victim's; no noise, saturation applied.
+  // t = 0 at the first bit's launching edge, a ck1g rising edge, the aggressor's bit k leaving
+  // aggressor_phase_ps after the victim's; no noise, saturation applied.
   task automatic write_wave(string path);
     lane_wave wave;
     int fd, next_bit, steps;
@@ -63,7 +63,8 @@ module lane_eye;
     for (int step = 0; step <= steps; step++) begin
       t_ps = real'(step) * WAVE_STEP_PS;
       while (next_bit < sent.size() && real'(next_bit) * ui_ps <= t_ps + 8.0 * ui_ps) begin
-        wave.add_bit(real'(next_bit) * ui_ps, sent[next_bit] ? 1.0 : -1.0, aggressor_bits[next_bit] ? 1.0 : -1.0);
+        wave.add_bit(real'(next_bit) * ui_ps, sent[next_bit] ? 1.0 : -1.0, aggressor_bits[next_bit] ? 1.0 : -1.0,
+                     next_bit[0]);
         next_bit++;
       end
       $fdisplay(fd, "%.9e %.6e", t_ps * 1.0e-12, saturate(wave.value(t_ps)) * 1.0e-3);
@@ -72,21 +73,31 @@ module lane_eye;
   endtask
 
   // STATISTICAL EYE
-  // Cursors at sampling phase phi after the bit's launching edge: the bit's own p(phi), the
-  // other bits' p(phi + j UI) and the aggressor's x(phi - phase + j UI). The previous decision
-  // of the same slicer (two bits back) moves the threshold by half the hysteresis towards it,
-  // which adds hysteresis/2 to that cursor.
-  function automatic int cursors_at(real phase_ps, output real main_mv);
+  // At sampling phase phi after bit 0's launching edge, bits -3 to 1 are taken pattern by
+  // pattern on both launch parities, since their edges move with the pattern: their sum, with
+  // the previous decision of the same slicer (bit -2) moving the threshold by half the
+  // hysteresis towards it, is the pattern's level. The other bits and the aggressor are
+  // independent equiprobable cursors, p(phi + j UI) and x(phi - phase + j UI), whose sum has a
+  // density on a voltage grid.
+  localparam int FIRST_PATTERN_BIT = -3;
+  localparam int PATTERN_BITS = 5;
+  localparam real TAIL_SIGMAS = 12.0;   // Q beyond 12 sigma is below 2e-33
+
+  real cumulative [MAX_BINS + 1];
+
+  function automatic bit in_pattern(int j);
+    return -j >= FIRST_PATTERN_BIT && -j < FIRST_PATTERN_BIT + PATTERN_BITS;
+  endfunction
+
+  function automatic int cursors_at(real phase_ps);
     int count, first, last;
     real value;
     count = 0;
-    main_mv = pulse_at(phase_ps);
     first = -int'($ceil(window_ps / ui_ps)) - 1;
     last = int'($ceil(window_ps / ui_ps)) + 1;
     for (int j = first; j <= last; j++) begin
       value = (phase_ps + real'(j) * ui_ps >= 0.0) ? pulse_at(phase_ps + real'(j) * ui_ps) : 0.0;
-      if (j == 2) value = value + hysteresis_mv / 2.0;
-      if (j != 0 && value != 0.0) begin
+      if (!in_pattern(j) && value != 0.0) begin
         cursor_mv[count] = (value < 0.0) ? -value : value;
         count++;
       end
@@ -99,23 +110,54 @@ module lane_eye;
     return count;
   endfunction
 
-  // Worst-case inner opening at one phase, to find the eye before the exact sums
-  function automatic real worst_opening(real phase_ps);
-    real main_mv, sum;
-    int count;
-    count = cursors_at(phase_ps, main_mv);
+  // Level of one pattern of bits -3 to 1 at the phase, signed so that a positive level is a
+  // right decision of bit 0; odd: bit 0 leaves on a ck1g falling edge
+  function automatic real pattern_margin(real phase_ps, int pattern, bit odd);
+    real b [PATTERN_BITS];
+    real lead [PATTERN_BITS + 1];
+    real sum;
+    int n;
+    for (int i = 0; i < PATTERN_BITS; i++) b[i] = pattern[i] ? 1.0 : -1.0;
+    // edges of bits -3 and -2 and after bit 1 lie outside the pattern and keep their place
+    for (int i = 0; i <= PATTERN_BITS; i++) lead[i] = 0.0;
+    for (int i = 2; i < PATTERN_BITS; i++) begin
+      n = FIRST_PATTERN_BIT + i;
+      lead[i] = edge_shift(b[i - 2], b[i - 1], b[i], odd ^ n[0]);
+    end
     sum = 0.0;
-    for (int i = 0; i < count; i++) sum = sum + cursor_mv[i];
+    for (int i = 0; i < PATTERN_BITS; i++) begin
+      n = FIRST_PATTERN_BIT + i;
+      sum = sum + b[i] * bit_response(phase_ps - real'(n) * ui_ps, lead[i], lead[i + 1]);
+    end
+    sum = sum + b[-2 - FIRST_PATTERN_BIT] * hysteresis_mv / 2.0;
+    return b[-FIRST_PATTERN_BIT] * sum;
+  endfunction
+
+  // Worst-case inner opening of the mean pulse at one phase, to find the eye before the exact sums
+  function automatic real worst_opening(real phase_ps);
+    real main_mv, sum, value;
+    int first, last;
+    main_mv = pulse_at(phase_ps);
+    sum = 0.0;
+    first = -int'($ceil(window_ps / ui_ps)) - 1;
+    last = int'($ceil(window_ps / ui_ps)) + 1;
+    for (int j = first; j <= last; j++) begin
+      value = (phase_ps + real'(j) * ui_ps >= 0.0) ? pulse_at(phase_ps + real'(j) * ui_ps) : 0.0;
+      if (j == 2) value = value + hysteresis_mv / 2.0;
+      if (j != 0) sum = sum + ((value < 0.0) ? -value : value);
+      value = xtalk_at(phase_ps - aggressor_phase_ps + real'(j) * ui_ps);
+      sum = sum + ((value < 0.0) ? -value : value);
+    end
     return main_mv - sum;
   endfunction
 
-  // Error rate at one phase without jitter: the ISI and crosstalk sum of equiprobable
-  // independent bits, convolved cursor by cursor on a voltage grid, then the Gaussian noise.
+  // Error rate at one phase without jitter, the mean over the patterns and both launch parities.
+  // The cursors are convolved one by one; each pattern then adds the Gaussian noise to its level.
   // Saturation is odd and monotonic and the trimmed threshold is zero, so it changes no decision.
   function automatic real error_rate(real phase_ps);
-    real main_mv, range_mv, bin_mv, shift, fraction, rate, level;
-    int count, bin_count, centre, whole;
-    count = cursors_at(phase_ps, main_mv);
+    real range_mv, bin_mv, shift, fraction, rate, total, margin, level;
+    int count, bin_count, centre, whole, lowest, highest;
+    count = cursors_at(phase_ps);
     range_mv = 0.0;
     for (int i = 0; i < count; i++) range_mv = range_mv + cursor_mv[i];
     // each cursor may round up by one bin, so the grid keeps one spare bin a cursor each side
@@ -133,7 +175,7 @@ module lane_eye;
       for (int i = 0; i < bin_count; i++) spread[i] = 0.0;
       for (int i = 0; i < bin_count; i++) begin
         if (density[i] == 0.0) continue;
-        // half the weight up by the cursor, half down, each split between two bin_count
+        // half the weight up by the cursor, half down, each split between two bins
         if (i + whole + 1 < bin_count) begin
           spread[i + whole] += 0.5 * density[i] * (1.0 - fraction);
           spread[i + whole + 1] += 0.5 * density[i] * fraction;
@@ -145,15 +187,34 @@ module lane_eye;
       end
       for (int i = 0; i < bin_count; i++) density[i] = spread[i];
     end
-    rate = 0.0;
-    for (int i = 0; i < bin_count; i++) begin
-      if (density[i] < 1.0e-300) continue;
-      level = main_mv + real'(i - centre) * bin_mv;
-      if (noise_mv > 0.0) rate = rate + density[i] * q_function(level / noise_mv);
-      else if (level < 0.0) rate = rate + density[i];
-      else if (level == 0.0) rate = rate + 0.5 * density[i];
-    end
-    return rate;
+    cumulative[0] = 0.0;
+    for (int i = 0; i < bin_count; i++) cumulative[i + 1] = cumulative[i] + density[i];
+
+    total = 0.0;
+    for (int odd = 0; odd < 2; odd++)
+      for (int pattern = 0; pattern < (1 << PATTERN_BITS); pattern++) begin
+        margin = pattern_margin(phase_ps, pattern, odd[0]);
+        rate = 0.0;
+        if (noise_mv > 0.0) begin
+          // below lowest the noise always errs, above highest never
+          lowest = int'($ceil((-TAIL_SIGMAS * noise_mv - margin) / bin_mv)) + centre;
+          highest = int'($floor((TAIL_SIGMAS * noise_mv - margin) / bin_mv)) + centre;
+          if (lowest < 0) lowest = 0;
+          if (highest > bin_count - 1) highest = bin_count - 1;
+          if (lowest > bin_count) lowest = bin_count;
+          rate = cumulative[lowest];
+          for (int i = lowest; i <= highest; i++)
+            if (density[i] >= 1.0e-300) rate = rate + density[i] * q_function((margin + real'(i - centre) * bin_mv) / noise_mv);
+        end else begin
+          for (int i = 0; i < bin_count; i++) begin
+            level = margin + real'(i - centre) * bin_mv;
+            if (level < 0.0) rate = rate + density[i];
+            else if (level == 0.0) rate = rate + 0.5 * density[i];
+          end
+        end
+        total = total + rate;
+      end
+    return total / real'(2 << PATTERN_BITS);
   endfunction
 
   function automatic real log_rate(real rate);

@@ -93,7 +93,8 @@ module lane_model
 
   // TX BITS AND CLOCK EDGES
   // The word is read just after the tx_clk edge that changes it. Bit i leaves on the ck1g
-  // edge 7 + i UI after that tx_clk edge; the ck1g rising edges are 1 + 2n UI after it.
+  // edge 7 + i UI after that tx_clk edge; the ck1g rising edges are 1 + 2n UI after it, so the
+  // odd bits leave on falling edges.
   // The aggressor idles with the victim, since every lane of the chip follows one TX timeline.
   initial forever begin
     real start, even_ps, odd_ps, lane_delay;
@@ -102,8 +103,8 @@ module lane_model
     if (ready) begin
       start = real'($time - 1);
       for (int i = 0; i < 8; i++)
-        if (tx_idle) wave.add_bit(start + real'(7 + i) * ui_ps, idle_weight, 0.0);
-        else wave.add_bit(start + real'(7 + i) * ui_ps, tx_word[i] ? 1.0 : -1.0, aggressor_bit());
+        if (tx_idle) wave.add_bit(start + real'(7 + i) * ui_ps, idle_weight, 0.0, i[0]);
+        else wave.add_bit(start + real'(7 + i) * ui_ps, tx_word[i] ? 1.0 : -1.0, aggressor_bit(), i[0]);
 
       // A code change that would bring an edge before the last one swallows that clock period.
       lane_delay = delay_of(int'(delay_code), delay_step_ps) + seeded_skew_ps + skew_ps;

@@ -6,6 +6,7 @@ package lane_pkg;
   localparam int MAX_POINTS = 8192;
   localparam int DELAY_CODES = 64;
   localparam int HISTORY = 128;
+  localparam int PARAMETER_COUNT = 18;
 
   // Each top reads only some of the parameters.
   /* verilator lint_off UNUSEDSIGNAL */
@@ -28,6 +29,10 @@ package lane_pkg;
   real clock_odd_ps = 926.0;
   real aggressor_phase_ps = 0.0;
   real delay_codes_per_ui = 36.7;
+  // Data edge shifts of the serializer, splitter and bridge (see edge_shift)
+  real odd_launch_ps = -2.4;
+  real rise_fall_ps = -26.9;
+  real quick_edge_ps = -27.4;
 
   // Nominal pulse: a step of 218 mV settled level, half height 740 ps after the launching edge,
   // Gaussian edge of 100 ps (10 to 90%), and 15% of it arriving late with a 150 ps time
@@ -49,7 +54,10 @@ package lane_pkg;
   // TABLES
   real pulse_mv [MAX_POINTS];
   real xtalk_mv [MAX_POINTS];
+  real step_mv [2 * MAX_POINTS];
   int pulse_points;
+  int step_points;
+  real shift_span_ps;              // largest shift of a data edge either way
   int xtalk_points;
   real delay_ps [DELAY_CODES];
   real idle_weight;                // b(k) of an idle bit
@@ -147,6 +155,43 @@ package lane_pkg;
     return table_at(1, age_ps);
   endfunction
 
+  // Step from a long run of 0s to 1s, 2 (p(t) + p(t - UI) + ...), held at its last value
+  function automatic real step_at(real age_ps);
+    real position, fraction;
+    int index;
+    if (age_ps < 0.0) return 0.0;
+    position = age_ps / pulse_step_ps;
+    index = int'($floor(position));
+    if (index >= step_points - 1) return step_mv[step_points - 1];
+    fraction = position - real'(index);
+    return step_mv[index] + fraction * (step_mv[index + 1] - step_mv[index]);
+  endfunction
+
+  // Delay of the data edge into a bit of weight b from bits of weights b1 (one back) and b2 (two
+  // back), relative to the pulse's own (an edge launched on a ck1g rising edge, the mean of a
+  // rising and a falling one). An edge launched on a falling edge of ck1g moves by odd_launch_ps,
+  // a rising edge by rise_fall_ps / 2 and a falling one by -rise_fall_ps / 2, and an edge one UI
+  // after the previous edge by quick_edge_ps.
+  function automatic real edge_shift(real b2, real b1, real b, bit odd);
+    real shift;
+    if (b == b1) return 0.0;
+    shift = odd ? odd_launch_ps : 0.0;
+    shift = shift + ((b > b1) ? rise_fall_ps / 2.0 : -rise_fall_ps / 2.0);
+    if (b2 != b1) shift = shift + quick_edge_ps;
+    return shift;
+  endfunction
+
+  // Bit of weight b launched at t_k with its leading edge shifted by lead and its trailing edge
+  // by trail: b [p(t - t_k - lead) + (s(t - t_k - UI - lead) - s(t - t_k - UI - trail)) / 2],
+  // which is b p(t - t_k - lead) when both edges move alike.
+  function automatic real bit_response(real age_ps, real lead_ps, real trail_ps);
+    real value;
+    value = pulse_at(age_ps - lead_ps);
+    if (lead_ps != trail_ps)
+      value = value + 0.5 * (step_at(age_ps - ui_ps - lead_ps) - step_at(age_ps - ui_ps - trail_ps));
+    return value;
+  endfunction
+
   function automatic real delay_of(int code, real step_ps);
     if (step_ps > 0.0) return step_ps * real'(code);
     return delay_ps[code];
@@ -156,11 +201,14 @@ package lane_pkg;
     return v_sat_mv * $tanh(v_mv / v_sat_mv);
   endfunction
 
-  // Slicer input without noise: v(t) = sum b(k) p(t - t_k) + a(k) x(t - t_k - phase)
+  // Slicer input without noise: v(t) = sum b(k) p(t - t_k) + a(k) x(t - t_k - phase), each data
+  // edge shifted as edge_shift gives
   class lane_wave;
     real launch_ps [HISTORY];
     real weight [HISTORY];
     real aggressor [HISTORY];
+    real lead_ps [HISTORY];
+    real trail_ps [HISTORY];
     int newest;
     int count;
 
@@ -169,11 +217,21 @@ package lane_pkg;
       count = 0;
     endfunction
 
-    function void add_bit(real launch, real b, real a);
+    // odd: the bit leaves on a ck1g falling edge
+    function void add_bit(real launch, real b, real a, bit odd);
+      real one_back, two_back, shift;
+      int previous;
+      previous = newest;
+      one_back = (count > 0) ? weight[previous] : b;
+      two_back = (count > 1) ? weight[(previous == 0) ? HISTORY - 1 : previous - 1] : one_back;
+      shift = edge_shift(two_back, one_back, b, odd);
+      if (count > 0) trail_ps[previous] = shift;
       newest = (newest + 1) % HISTORY;
       launch_ps[newest] = launch;
       weight[newest] = b;
       aggressor[newest] = a;
+      lead_ps[newest] = shift;
+      trail_ps[newest] = 0.0;
       if (count < HISTORY) count = count + 1;
     endfunction
 
@@ -182,12 +240,13 @@ package lane_pkg;
       int index;
       sum = 0.0;
       earliest = (aggressor_phase_ps < 0.0) ? aggressor_phase_ps : 0.0;
+      earliest = earliest - shift_span_ps;
       index = newest;
       for (int k = 0; k < count; k++) begin
         age = t_ps - launch_ps[index];
         if (age >= window_ps) break;
         if (age >= earliest) begin
-          if (weight[index] != 0.0) sum = sum + weight[index] * pulse_at(age);
+          if (weight[index] != 0.0) sum = sum + weight[index] * bit_response(age, lead_ps[index], trail_ps[index]);
           if (aggressor[index] != 0.0) sum = sum + aggressor[index] * xtalk_at(age - aggressor_phase_ps);
         end
         index = (index == 0) ? HISTORY - 1 : index - 1;
@@ -227,6 +286,18 @@ package lane_pkg;
       xtalk_mv[k] = NOMINAL_XTALK_MV * (nominal_bump(t) - nominal_bump(t - ui_ps));
     end
     for (int code = 0; code < DELAY_CODES; code++) delay_ps[code] = NOMINAL_DELAY_STEP_PS * real'(code);
+  endfunction
+
+  function automatic void build_step();
+    real t, sum;
+    step_points = pulse_points + int'($ceil(ui_ps / pulse_step_ps)) + 1;
+    check(step_points <= 2 * MAX_POINTS, "the pulse is too long for its step table");
+    for (int k = 0; k < step_points; k++) begin
+      t = real'(k) * pulse_step_ps;
+      sum = 0.0;
+      for (int m = 0; real'(m) * ui_ps <= t; m++) sum = sum + pulse_at(t - real'(m) * ui_ps);
+      step_mv[k] = 2.0 * sum;
+    end
   endfunction
 
   // PARAMETER FILES
@@ -298,9 +369,9 @@ package lane_pkg;
   endfunction
 
   function automatic void read_parameters(string path);
-    string names [15];
-    bit found [15];
-    real values [15];
+    string names [PARAMETER_COUNT];
+    bit found [PARAMETER_COUNT];
+    real values [PARAMETER_COUNT];
     int fd, line_number, index;
     string line;
     string words [4];
@@ -320,7 +391,10 @@ package lane_pkg;
     names[12] = "clock_odd_ps";
     names[13] = "aggressor_phase_ps";
     names[14] = "delay_codes_per_ui";
-    for (int i = 0; i < 15; i++) found[i] = 0;
+    names[15] = "odd_launch_ps";
+    names[16] = "rise_fall_ps";
+    names[17] = "quick_edge_ps";
+    for (int i = 0; i < PARAMETER_COUNT; i++) found[i] = 0;
     fd = open_file(path);
     line_number = 0;
     while ($fgets(line, fd) > 0) begin
@@ -332,14 +406,14 @@ package lane_pkg;
         default: $fatal(1, "lane model: %s line %0d is not a name and a number: %s", path, line_number, line);
       endcase
       index = -1;
-      for (int i = 0; i < 15; i++) if (names[i] == words[0]) index = i;
+      for (int i = 0; i < PARAMETER_COUNT; i++) if (names[i] == words[0]) index = i;
       if (index < 0) continue;
       if (found[index]) $fatal(1, "lane model: %s gives %s twice", path, words[0]);
       found[index] = 1;
       values[index] = value;
     end
     $fclose(fd);
-    for (int i = 0; i < 15; i++) if (!found[i]) $fatal(1, "lane model: %s has no %s", path, names[i]);
+    for (int i = 0; i < PARAMETER_COUNT; i++) if (!found[i]) $fatal(1, "lane model: %s has no %s", path, names[i]);
     ui_ps = values[0];
     pulse_step_ps = values[1];
     v_idle_mv = values[2];
@@ -355,6 +429,9 @@ package lane_pkg;
     clock_odd_ps = values[12];
     aggressor_phase_ps = values[13];
     delay_codes_per_ui = values[14];
+    odd_launch_ps = values[15];
+    rise_fall_ps = values[16];
+    quick_edge_ps = values[17];
   endfunction
 
   function automatic void check(bit good, string what);
@@ -387,7 +464,14 @@ package lane_pkg;
     check(clock_odd_ps - clock_even_ps > -ui_ps / 2.0 && clock_odd_ps - clock_even_ps < ui_ps / 2.0,
           "clock_odd_ps must lie within half a UI of clock_even_ps");
 
-    window_ps = real'(pulse_points) * pulse_step_ps;
+    shift_span_ps = ((odd_launch_ps < 0.0) ? -odd_launch_ps : odd_launch_ps)
+                    + ((rise_fall_ps < 0.0) ? -rise_fall_ps : rise_fall_ps) / 2.0
+                    + ((quick_edge_ps < 0.0) ? -quick_edge_ps : quick_edge_ps);
+    check(shift_span_ps < ui_ps / 2.0, "the data edge shifts must add up to less than half a UI");
+    build_step();
+
+    // A bit reaches past its pulse by one UI and its edge shifts, where its trailing edge moves.
+    window_ps = real'(pulse_points) * pulse_step_ps + ui_ps + shift_span_ps;
     if (real'(xtalk_points) * pulse_step_ps + aggressor_phase_ps > window_ps)
       window_ps = real'(xtalk_points) * pulse_step_ps + aggressor_phase_ps;
     check(window_ps / ui_ps + 24.0 < real'(HISTORY), "pulse or crosstalk window longer than the bit history");

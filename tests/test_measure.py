@@ -126,13 +126,6 @@ def test_delay_steps_in_both_orders():
         measure.delay_steps([1.0])
 
 
-def test_centring_code_wraps_one_ui():
-    delays = [100e-12 + 20e-12 * code for code in range(40)]
-    assert measure.centring_code(delays, 300e-12, UI) == 10
-    assert measure.centring_code(delays, 300e-12 + UI, UI) == 10
-    assert measure.centring_code(delays, 100e-12 - UI + 40e-12, UI) == 2
-
-
 # FILES
 def test_wrdata_reader(tmp_path):
     path = tmp_path / "wave.txt"

@@ -42,6 +42,9 @@ PARAMETERS = {
     "clock_odd_ps": 926,
     "aggressor_phase_ps": 0,
     "delay_codes_per_ui": 36.7,
+    "odd_launch_ps": 0,
+    "rise_fall_ps": 0,
+    "quick_edge_ps": 0,
 }
 
 
@@ -133,6 +136,81 @@ def test_doubling_the_noise_narrows_the_eye(tmp_path):
     assert double < single - 0.02
 
 
+# DATA EDGE SHIFTS
+def waveform_width(tmp_path, folder, bits):
+    """Eye width in UI of the model's waveform: the UI less the spread of its zero crossings,
+    each taken from the nearest launching edge."""
+    (tmp_path / "bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    (tmp_path / "aggressor.txt").write_text("".join(f"{bit}\n" for bit in prbs(15, len(bits) + 64, seed=0x2A5F)))
+    result, _ = run_eye(folder, f"+bits={tmp_path / 'bits.txt'}", f"+aggressor={tmp_path / 'aggressor.txt'}",
+                        f"+wave={tmp_path / 'wave.txt'}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    time_ps = wave[:, 0] * 1e12
+    keep = (time_ps > 8 * UI) & (time_ps < (len(bits) - 2) * UI)
+    time_ps, level = time_ps[keep], wave[keep, 1]
+    index = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
+    crossing = time_ps[index] + 5.0 * level[index] / (level[index] - level[index + 1])
+    deviation = (crossing + UI / 2) % UI - UI / 2
+    return (UI - np.ptp(deviation)) / UI
+
+
+@pytest.mark.parametrize("shifts", [
+    {"odd_launch_ps": 30.0}, {"odd_launch_ps": -20.0}, {"rise_fall_ps": -26.0}, {"quick_edge_ps": -21.0},
+    {"odd_launch_ps": 10.0, "rise_fall_ps": 24.0, "quick_edge_ps": -16.0},
+])
+def test_edge_shifts_narrow_a_rectangle_by_their_sum(tmp_path, shifts):
+    spread = abs(shifts.get("odd_launch_ps", 0)) + abs(shifts.get("rise_fall_ps", 0)) + abs(shifts.get("quick_edge_ps", 0))
+    folder = model_folder(tmp_path / "model", rectangle(100.0), **shifts)
+    assert eye_width(folder) == pytest.approx(1 - spread / UI, abs=0.003)
+    assert waveform_width(tmp_path, folder, prbs(7, 254)) == pytest.approx(1 - spread / UI, abs=0.003)
+
+
+def test_edge_shifts_place_each_edge(tmp_path):
+    # 0 0 1 1 0 1 0 0: rising edge into bit 2 (even), falling into bit 4 (even), rising into bit 5
+    # (odd, one UI after an edge) and falling into bit 6 (even, one UI after an edge)
+    odd, rise_fall, quick = 30.0, -20.0, -12.0
+    folder = model_folder(tmp_path / "model", rectangle(100.0), odd_launch_ps=odd, rise_fall_ps=rise_fall,
+                          quick_edge_ps=quick)
+    bits = [0, 0, 1, 1, 0, 1, 0, 0] * 2
+    (tmp_path / "bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    (tmp_path / "aggressor.txt").write_text("0\n" * len(bits))
+    result, _ = run_eye(folder, f"+bits={tmp_path / 'bits.txt'}", f"+aggressor={tmp_path / 'aggressor.txt'}",
+                        f"+wave={tmp_path / 'wave.txt'}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    time_ps, level = wave[:, 0] * 1e12, wave[:, 1]
+    index = np.nonzero(np.sign(level[1:]) != np.sign(level[:-1]))[0]
+    found = time_ps[index + 1][:4]
+    expected = [2 * UI + rise_fall / 2, 4 * UI - rise_fall / 2, 5 * UI + odd + rise_fall / 2 + quick,
+                6 * UI - rise_fall / 2 + quick]
+    assert found == pytest.approx(expected, abs=5.0)
+
+
+def test_edge_shifts_keep_the_levels_of_long_runs(tmp_path):
+    folder = model_folder(tmp_path / "model", trapezoid(100.0, 100), odd_launch_ps=15.0, rise_fall_ps=-26.0,
+                          quick_edge_ps=-21.0)
+    bits = prbs(7, 254)
+    (tmp_path / "bits.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    (tmp_path / "aggressor.txt").write_text("0\n" * len(bits))
+    result, _ = run_eye(folder, f"+bits={tmp_path / 'bits.txt'}", f"+aggressor={tmp_path / 'aggressor.txt'}",
+                        f"+wave={tmp_path / 'wave.txt'}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    wave = np.loadtxt(tmp_path / "wave.txt")
+    time_ps, level = wave[:, 0] * 1e12, wave[:, 1] * 1e3
+    for k in range(8, len(bits) - 2):
+        if bits[k - 1] == bits[k] == bits[k + 1]:
+            middle = np.interp((k + 0.5) * UI, time_ps, level)
+            assert middle == pytest.approx(100.0 if bits[k] else -100.0, abs=1e-6)
+
+
+def test_edge_shifts_beyond_half_a_ui_fail(tmp_path):
+    folder = model_folder(tmp_path, rectangle(100.0), odd_launch_ps=200.0, rise_fall_ps=120.0)
+    result, figures = run_eye(folder)
+    assert result.returncode != 0
+    assert "eye_width_1e12_ui" not in figures
+
+
 def test_nominal_parameters_state_their_noise_and_jitter():
     if not LANE_EYE.exists():
         pytest.fail(f"{LANE_EYE} is not built")
@@ -146,7 +224,8 @@ def test_nominal_parameters_state_their_noise_and_jitter():
 
 
 # INPUTS THAT MUST STOP THE MODEL
-@pytest.mark.parametrize("fault", ["no_xtalk", "no_delay", "no_noise_name", "bad_number", "short_delay", "two_numbers"])
+@pytest.mark.parametrize("fault", ["no_xtalk", "no_delay", "no_noise_name", "no_rise_fall_name", "bad_number",
+                                   "short_delay", "two_numbers"])
 def test_bad_model_folder_fails(tmp_path, fault):
     folder = model_folder(tmp_path, rectangle(100.0))
     if fault == "no_xtalk":
@@ -156,6 +235,9 @@ def test_bad_model_folder_fails(tmp_path, fault):
     elif fault == "no_noise_name":
         text = (folder / "params.txt").read_text()
         (folder / "params.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("noise_mv")))
+    elif fault == "no_rise_fall_name":
+        text = (folder / "params.txt").read_text()
+        (folder / "params.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("rise_fall_ps")))
     elif fault == "bad_number":
         text = (folder / "params.txt").read_text()
         (folder / "params.txt").write_text(text.replace("jitter_ps 0", "jitter_ps 2ps"))

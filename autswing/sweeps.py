@@ -1,0 +1,156 @@
+"""Crossed corners: the blocks bench once at each crossing that the specification's ranges allow."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .corners import ROOT
+
+CONFIG = ROOT / "build" / "sweeps" / "crossed.toml"
+RECORD = ROOT / "doc" / "sweeps.rst"
+
+# CROSSINGS
+# Transistors and supply against temperature, and the passives against the transistors. The
+# specification allows 1.71 to 1.89 V, -40 to 125 C and the kit's resistor and capacitor corners.
+CROSSINGS = (
+    ("ss_n40C_1v71", "ss", 1.71, -40, "high", "slow and cold at low supply"),
+    ("ff_125C_1v71", "ff", 1.71, 125, "low", "fast and hot at low supply"),
+    ("ss_125C_1v71_rclow", "ss", 1.71, 125, "low", "slow transistors with low resistors and capacitors"),
+    ("ff_n40C_1v89_rchigh", "ff", 1.89, -40, "high", "fast transistors with high resistors and capacitors"),
+)
+
+# LIMITS HELD AT EVERY CROSSING
+# Figure, least, greatest, and where the bound comes from. The delay-line step and range are
+# specified at the slow and fast corners alone; they are printed here against those bounds too.
+CHECKS = (
+    ("swing_mv", 70.4, 89.6, "specification"),
+    ("common_mode_mv", 300, 400, "specification"),
+    ("delay_step_min_ps", 0, None, "specification"),
+    ("delay_step_max_ps", None, 25, "specification at ss"),
+    ("delay_range_ps", 500, None, "specification at ff"),
+    ("cm_phase_margin_code0_deg", 60, None, "plan"),
+    ("cm_phase_margin_code31_deg", 60, None, "plan"),
+    ("serializer_errors", None, 0, "plan"),
+    ("preamp_gain_cm300", 2, None, "plan"),
+    ("preamp_gain_cm400", 2, None, "plan"),
+    ("preamp_bw_ghz_cm300", 1.5, None, "plan"),
+    ("preamp_bw_ghz_cm400", 1.5, None, "plan"),
+    ("slicer_errors_cm300", None, 0, "plan"),
+    ("slicer_errors_cm400", None, 0, "plan"),
+    ("slicer_errors_small_cm300", None, 0, "plan"),
+    ("slicer_errors_small_cm400", None, 0, "plan"),
+    ("slicer_hysteresis_mv", None, 1.0, "project row"),
+    ("trim_lsb_mv_max", None, 2.0, "plan"),
+    ("deser_errors_60mv", None, 0, "plan"),
+    ("deser_errors_2mv", None, 0, "plan"),
+    ("deser_setup_slack_60mv_ps", 50, None, "plan"),
+    ("deser_hold_slack_60mv_ps", 50, None, "plan"),
+    ("cm_settle_data_ns", None, 2000, "plan"),
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def config_text():
+    lines = ['include = "signoff/autswing.limits.toml"', 'name = "crossed"', ""]
+    for name, process, vdd, temp, passives, _ in CROSSINGS:
+        lines += [
+            "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
+            f'res = "{passives}"', f'cap = "{passives}"', "",
+        ]
+    source = (ROOT / "signoff" / "autswing.toml").read_text()
+    start = source.index("[library]")
+    stop = source.index("[[bench]]", source.index('name = "lane"'))
+    return "\n".join(lines) + source[start:stop]
+
+
+def run(name):
+    """Figures of the blocks bench at one crossing, or the reason it failed."""
+    result = subprocess.run(
+        ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "blocks", "--corner", name],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    log = ROOT / "build" / "signoff" / "crossed.sim.blocks" / "spec" / "blocks" / name / "command.log"
+    text = log.read_text() if log.exists() else result.stdout
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    failure = None
+    if result.returncode != 0 or not figures:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+        failure = " ".join(tail) or f"signoff sim exited {result.returncode}"
+    return figures, failure
+
+
+def judge(figures):
+    misses = []
+    for figure, least, greatest, source in CHECKS:
+        if figure not in figures:
+            misses.append(f"{figure} not printed")
+            continue
+        value = figures[figure]
+        if (least is not None and value < least) or (greatest is not None and value > greatest):
+            bound = f">= {least}" if least is not None and value < least else f"<= {greatest}"
+            misses.append(f"{figure} = {value:.4g} against {bound} ({source})")
+    return misses
+
+
+def record(results):
+    lines = [
+        "Crossed corners",
+        "===============",
+        "",
+        "The blocks bench (trims and every block deck, schematic netlists) was run once at each",
+        "crossing below by ``make sweeps``, which writes this file with ``autswing/sweeps.py``.",
+        "The locked corners stay as they are, and nothing here gates CI.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Condition",
+        "     - Result",
+    ]
+    for name, condition, figures, failure, misses in results:
+        if failure:
+            outcome = f"bench failed: {failure}"
+        elif misses:
+            outcome = "misses: " + "; ".join(misses)
+        else:
+            outcome = f"every one of the {len(CHECKS)} figures within its bound"
+        lines += [f"   * - {name}", f"     - {condition}", f"     - {outcome}"]
+    lines += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - Figure")
+    lines += [f"     - {name}" for name, *_ in results]
+    for figure, *_ in CHECKS:
+        lines.append(f"   * - {figure}")
+        for _, _, figures, _, _ in results:
+            value = figures.get(figure)
+            lines.append(f"     - {value:.4g}" if value is not None else "     - not printed")
+    RECORD.write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", nargs="*", help="crossings to run (default: all)")
+    args = parser.parse_args(argv)
+    CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text(config_text())
+    results = []
+    for name, _, _, _, _, condition in CROSSINGS:
+        if args.only and name not in args.only:
+            continue
+        figures, failure = run(name)
+        misses = judge(figures)
+        results.append((name, condition, figures, failure, misses))
+        print(f"{name}: {'FAILED ' + failure if failure else (str(len(misses)) + ' misses')}", flush=True)
+    record(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
