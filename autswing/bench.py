@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -433,6 +434,12 @@ def trims_and_delay(ctx):
     return figures, Codes(term_code, dac_code, 0), delays
 
 
+def cpu_seconds():
+    """CPU time of this bench and every simulation it ran, for the CPU-time table."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("blocks", "lane"))
@@ -461,6 +468,7 @@ def main(argv=None):
     except (BenchError, measure.MeasureError) as error:
         print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
         return 1
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

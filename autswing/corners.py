@@ -42,9 +42,10 @@ def corner(name):
     return table[name]
 
 
-def header(name, seed=None):
-    """Model header of a design run, line for line the one that signoff writes at that corner."""
-    entry = corner(name)
+def header(name, seed=None, entry=None):
+    """Model header of a design run, line for line the one that signoff writes at that corner
+    (ENTRY for a corner that the limits do not list)."""
+    entry = entry or corner(name)
     process = FET[entry["process"]]
     res = entry.get("res")
     cap = entry.get("cap")

@@ -130,6 +130,7 @@ def main(argv=None):
     except (bench.BenchError, measure.MeasureError) as error:
         print(f"offset failed at {ctx.corner}: {error}", file=sys.stderr)
         return 1
+    figures["cpu_s"] = bench.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

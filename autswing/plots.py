@@ -1,4 +1,4 @@
-"""Eye plots for the documents, drawn from the lane bench's folder of one signoff run."""
+"""Eye and bathtub plots for the documents, drawn from a bench's folder of one signoff run."""
 
 import argparse
 import csv
@@ -18,14 +18,14 @@ class PlotError(RuntimeError):
     pass
 
 
-def run_name(folder):
-    """Words naming a signoff run from its bench folder (.../NAME[.sim.BENCH]/spec/lane/CORNER)."""
+def run_name(folder, bench_name="lane"):
+    """Words naming a signoff run from its bench folder (.../NAME[.sim.BENCH]/spec/BENCH/CORNER)."""
     folder = Path(folder).resolve()
-    if folder.parent.name != "lane" or folder.parent.parent.name != "spec":
-        raise PlotError(f"{folder}: not the lane bench's folder of a signoff run (.../spec/lane/CORNER)")
+    if folder.parent.name != bench_name or folder.parent.parent.name != "spec":
+        raise PlotError(f"{folder}: not the {bench_name} bench's folder of a signoff run (.../spec/{bench_name}/CORNER)")
     configuration = folder.parent.parent.parent.name
     command = "signoff sim" if ".sim." in configuration else "signoff run"
-    return f"{command} {configuration.split('.')[0]}, lane at {folder.name}"
+    return f"{command} {configuration.split('.')[0]}, {bench_name} at {folder.name}"
 
 
 def netlist_kind(folder):
@@ -90,14 +90,49 @@ def eye_plot(folder, out, signal):
     figure.savefig(out)
 
 
+def bathtub_plot(folder, out):
+    """The model's bathtub at the blocks bench's corner, with the noise and jitter it assumed."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    title = run_name(folder, "blocks")
+    printed = printed_figures(folder)
+    missing = [name for name in ("eye_width_1e12_ui", "model_noise_mv", "model_jitter_ps") if name not in printed]
+    if missing:
+        raise PlotError(f"the run printed no {', '.join(missing)}")
+    table = np.loadtxt(Path(folder) / "model" / "bathtub.txt", comments="#", ndmin=2)
+    if table.shape[0] < 16 or table.shape[1] != 2:
+        raise PlotError("the bathtub holds too few points or columns")
+    rate = np.clip(table[:, 1], 1e-30, 1)
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    axes.semilogy(table[:, 0], rate, color="tab:blue")
+    axes.axhline(1e-12, color="tab:red", lw=0.8, ls="--")
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("sampling phase (UI)")
+    axes.set_ylabel("estimated bit error rate")
+    axes.set_title(f"{title} (model estimate)\nwidth at 1e-12: {printed['eye_width_1e12_ui']:.3f} UI, "
+                   f"noise {printed['model_noise_mv']:.2f} mV, jitter {printed['model_jitter_ps']:.2f} ps rms",
+                   fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="the lane bench's folder of a signoff run, e.g. build/signoff/autswing/spec/lane/tt_25C_1v80")
     parser.add_argument("out")
     parser.add_argument("--signal", default="pad", choices=tuple(SIGNALS))
+    parser.add_argument("--bathtub", action="store_true", help="the model's bathtub from a blocks bench folder")
     args = parser.parse_args(argv)
     try:
-        eye_plot(args.folder, args.out, args.signal)
+        if args.bathtub:
+            bathtub_plot(args.folder, args.out)
+        else:
+            eye_plot(args.folder, args.out, args.signal)
     except (PlotError, measure.MeasureError, OSError) as error:
         print(f"no plot: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,13 @@
 """Crossed corners: the blocks bench once at each crossing that the specification's ranges allow."""
 
 import argparse
+import json
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from . import corners
 from .corners import ROOT
 
 CONFIG = ROOT / "build" / "sweeps" / "crossed.toml"
@@ -86,6 +88,34 @@ def run(name):
     return figures, failure
 
 
+def deck_by_deck(name, process, vdd, temp, passives):
+    """Design runs of the trims and the block decks at a crossing whose blocks bench failed, with
+    sign-off's header and start-up file, so that one failing deck leaves the others' figures. The
+    hysteresis deck runs with a ramp of +-10 mV at the same 0.05 mV a decision."""
+    from . import bench, deck
+
+    entry = {"name": name, "process": process, "vdd": vdd, "temp": temp, "res": passives, "cap": passives}
+    folder = ROOT / "build" / "sweeps" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(name, entry=entry))
+    ctx = bench.Context(name, process, vdd, folder, header, deck.leaf_netlists() + deck.levels())
+    figures, failures = {}, []
+    try:
+        trimmed, codes, _ = bench.trims_and_delay(ctx)
+        figures.update(trimmed)
+        figures.update(bench.block_figures(ctx, codes))
+    except (bench.BenchError, bench.measure.MeasureError) as error:
+        failures.append(str(error))
+    try:
+        found = ctx.run("rx_slicer_hyst.sp", "slicer_hyst_wide", {"span": "10m", "decisions": 400})
+        figures["slicer_hysteresis_mv"] = found["hysteresis_mv"]
+        figures["slicer_threshold_mv"] = found["threshold_mv"]
+    except (bench.BenchError, KeyError) as error:
+        failures.append(f"hysteresis deck at +-10 mV: {error}")
+    return figures, "; ".join(failures) or None
+
+
 def judge(figures):
     misses = []
     for figure, least, greatest, source in CHECKS:
@@ -104,9 +134,11 @@ def record(results):
         "Crossed corners",
         "===============",
         "",
-        "The blocks bench (trims and every block deck, schematic netlists) was run once at each",
-        "crossing below by ``make sweeps``, which writes this file with ``autswing/sweeps.py``.",
-        "The locked corners stay as they are, and nothing here gates CI.",
+        "The blocks bench (trims, model parameters, every block deck and the training run, on",
+        "schematic netlists) was run once at each crossing below by ``make sweeps``, which writes",
+        "this file with ``autswing/sweeps.py``. Where the bench failed, its trims and block decks",
+        "were run again one by one as design runs with sign-off's header, and the hysteresis deck",
+        "with a ramp of +-10 mV. The locked corners stay as they are, and nothing here gates CI.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -116,12 +148,10 @@ def record(results):
         "     - Result",
     ]
     for name, condition, figures, failure, misses in results:
-        if failure:
-            outcome = f"bench failed: {failure}"
-        elif misses:
-            outcome = "misses: " + "; ".join(misses)
-        else:
-            outcome = f"every one of the {len(CHECKS)} figures within its bound"
+        parts = [f"blocks bench failed: {failure}"] if failure else []
+        if misses:
+            parts.append("misses: " + "; ".join(misses))
+        outcome = ". ".join(parts) or f"every one of the {len(CHECKS)} figures within its bound"
         lines += [f"   * - {name}", f"     - {condition}", f"     - {outcome}"]
     lines += ["", "Figures", "-------", "", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Figure")
@@ -141,13 +171,22 @@ def main(argv=None):
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(config_text())
     results = []
-    for name, _, _, _, _, condition in CROSSINGS:
+    for name, process, vdd, temp, passives, condition in CROSSINGS:
         if args.only and name not in args.only:
             continue
         figures, failure = run(name)
-        misses = judge(figures)
-        results.append((name, condition, figures, failure, misses))
-        print(f"{name}: {'FAILED ' + failure if failure else (str(len(misses)) + ' misses')}", flush=True)
+        if failure:
+            figures, second = deck_by_deck(name, process, vdd, temp, passives)
+            failure = f"{failure}; deck by deck: {second}" if second else f"{failure}; deck by deck: every deck ran"
+        (ROOT / "build" / "sweeps" / f"{name}.json").write_text(json.dumps({"figures": figures, "failure": failure}))
+        print(f"{name}: {'FAILED ' + failure if failure else (str(len(judge(figures))) + ' misses')}", flush=True)
+
+    # Every crossing run so far goes into the record, so that --only renews one of them.
+    for name, _, _, _, _, condition in CROSSINGS:
+        saved = ROOT / "build" / "sweeps" / f"{name}.json"
+        if saved.exists():
+            result = json.loads(saved.read_text())
+            results.append((name, condition, result["figures"], result["failure"], judge(result["figures"])))
     record(results)
     return 0
 

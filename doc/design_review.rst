@@ -36,29 +36,34 @@ First review
      - binding row 8
      - Fixed receive timeline with a guard for reset skew; the checker counts a run of more
        than 15 equal bits as an error; a code passes only with 256 bits checked.
-     - Logic bench, not built yet (listed in ``signoff/pending``).
+     - Logic bench cases ``reset_skew_0``, ``reset_skew_p1024`` and ``reset_skew_m1024``
+       (train), ``reset_skew_p1536`` and ``reset_skew_m1536`` (flag, no code reported ready),
+       ``tx_idle``, ``stuck_0``, ``stuck_1`` and ``no_lane_clock``, and the run-length rule in
+       case ``prbs``.
    * - 3
      - Word alignment had nothing to align on, because every shift of PRBS7 is PRBS7.
      - alignment case
      - Framing word 16'h0F35 after the PRBS7 window, aligned on eight matching words.
-     - Logic bench alignment case over all 16 bit latencies, not built yet.
+     - Logic bench cases ``train`` and ``latency_align``, which compare the data words with
+       those sent at bit slips 0 to 15.
    * - 4
      - Offset calibration could not report failure: a fixed successive approximation always
        finishes, even at the end of the trim range.
      - failed-calibration case
      - After the search, the count of ones must cross one half between the final code and its
        neighbour, else the lane is flagged and masked.
-     - Logic bench failed-calibration cases, not built yet.
+     - Logic bench cases ``offset_over_range``, ``stuck_0`` and ``stuck_1`` (flag, other lanes
+       train) and ``offset_in_range`` (0.9 times the range, at most one step left).
    * - 5
      - The model's codes would miss the transistor eye's phase, because the model lacked the
        data lane's mux delay and the slicer's sampling instant.
      - binding row 1
      - The blocks bench measures the data and clock paths at the corner; lane 0 of the model
        has no seeded skew or offset and gives the transistor lane its codes.
-     - Until the model exists the lane takes its delay code from a short run of the clock and
-       data paths at the same corner (``autswing/bench.py``), and the lane bench prints the
-       centring error of the slicers' decisions against the eye at the slicer input
-       (``lane.centring_error_ui``).
+     - ``bench/model_clock.sp`` and ``bench/model_aperture.sp`` measure the clock paths and the
+       slicer's aperture offset at each corner; the lane takes lane 0's codes from the logic's
+       registers after training on the model, and the project row ``centring_error`` holds the
+       decisions (clock-pin edge plus aperture) within 0.1 UI of the transistor eye's centre.
    * - 6
      - The deserialiser sampled on its own data edge: both 1:4 trees took their 500 MHz phase
        from one rising-edge divider.
@@ -84,8 +89,11 @@ First review
      - costs margin
      - Duty budget of 50 ps with three sigma of clock-path offset; clock-path input pairs sized
        for 2 mV sigma; deskew centres modulo one UI with even and odd runs kept apart.
-     - ``bench/clk_buffer.sp`` prints the duty cycle; the 30-seed mismatch run and the logic
-       case with the eye at each end of the code range are not built yet.
+     - ``bench/clk_buffer.sp`` prints the duty cycle; the offset bench prints the clock's duty
+       error over 30 seeds (project row ``clock_duty_error``, 50 ps); logic cases
+       ``wrap_centres`` and ``fast_step``. The clock lane's preamp keeps its pairs at 2.97 mV
+       sigma of DC offset, because the clock buffer couples its input through capacitors and
+       the DC offset does not reach the duty (listed in ``signoff/pending``).
    * - 10
      - The clock energy was budgeted at about half of its loads, and the TX clock phases were
        left out.
@@ -98,9 +106,8 @@ Second review
 -------------
 
 A second reading of the plan and the specification found three cases in the training logic.
-Nothing was simulated for them. The logic is not built yet, so each rule below is part of the
-description that the logic will be built to, and each case stands in ``signoff/pending`` until
-its directed logic case passes.
+Nothing was simulated for them. Each rule below is part of the logic, and each case is
+covered by a directed case of the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +126,7 @@ its directed logic case passes.
      - binding row 1 at bring-up
      - When the centres differ by more than half a UI, one UI is added to the smaller before
        the average is taken, and the result is brought back into the code range.
-     - Directed logic case at the wrap, not built yet.
+     - Logic bench case ``wrap_centres``, and the logic fault that drops the rule.
    * - 12
      - Nothing aligns words between the eight lanes or marks the first data word. Each lane
        aligns its own framing word, so two lanes can deliver words of one transmit cycle one
@@ -127,7 +134,7 @@ its directed logic case passes.
      - core data integrity
      - The framing phase ends with one inverted framing word on all lanes. Early lanes are
        delayed until the markers line up, and one common valid is asserted with the next word.
-     - Logic bench case with unequal lane latencies, not built yet.
+     - Logic bench case ``latency_align``.
    * - 13
      - Deskew needs one UI in delay codes, which a clipped scan cannot show at the fast corner
        (52 codes at ff, 23 at ss). A fixed typical value joins the runs wrongly, 0.17 UI off
@@ -136,7 +143,7 @@ its directed logic case passes.
      - A per-part register holds one UI in delay codes, measured with the other trims, and
        deskew uses it to join clipped runs. The blocks bench prints this count at each corner
        (``blocks.delay_codes_per_ui``).
-     - Logic case at ff with the failing gap in mid-scan, not built yet.
+     - Logic bench case ``fast_step`` (9.5 ps a code, 53 codes a UI).
 
 Third review
 ------------

@@ -112,16 +112,38 @@ Deserialiser
 - **Bench loop hung at ss.** ngspice's ``meas ... when ... td=`` can return a crossing inside the
   time step that straddles ``td``, before ``td`` itself, so the bench's loop never advanced. It
   now retries with the next crossing and stops if time still does not advance.
-- **Small inputs at ff follow the previous decision.** With a 2 mV input at ff the front-end
+- **Slicers locked each other through the shared preamp output.** With a 2 mV input at ff the front-end
   bench decided 3 of 10 pad steps wrongly. The slicer alone has no memory to speak of (the
   hysteresis deck gives 0.50, 0.20 and 0.20 mV at tt, ss and ff). The cause is the other slicer
   on the same preamp output: its reset discharges its input-pair drains unequally and kicks
   about -4 mV onto the shared node, with the sign of its own last decision, just as the first
-  slicer starts to integrate. A delayed reset through two series NMOS devices cured ff but
-  made ss fail a 2 mV step, and was dropped.
+  slicer starts to integrate. At ff, pad CM 300 mV, that exceeded the 2.6 mV signal and both
+  slicers held one value whatever the data. A delayed reset through two series NMOS devices
+  cured ff but made ss fail a 2 mV step, and was dropped. Half-size PMOS neutralisers from each
+  input-pair drain to the opposite input now cancel the kick.
+- **Slow decision at ss after neutralising.** The neutralisers' drain load left a 2 mV decision
+  at ss unresolved when reset began. The tail went from 6 to 12 um.
+- **Trim range lost with the wider tail.** The trim gain fell by about 20%, below +-40 mV. The
+  trim devices went from 1.55 to 1.8 um, which raised the hysteresis at ss to 0.75 mV.
 - **Deserialiser bench time step.** The 61 of 136 wrong bits at ff with a 2 mV slicer input came
   from the deck's 40 ps maximum step, which cannot resolve a 2 mV regeneration. At 10 ps the same
   slicer gives 0 of 136. The deck's step is now bounded accordingly.
+
+Bench speed and design runs
+---------------------------
+
+- **Design runs disagreed with sign-off.** Design runs read no start-up file, while sign-off's
+  runs read one with ``ngbehavior=hsa`` and more, and the ss trim step read 2.01 mV where
+  sign-off gave 1.76 mV. Design runs now write exactly sign-off's header and start-up file, and
+  ``bench/rx_slicer_trim.sp`` at ss gives 1.76184 mV both ways.
+- **Stimulus breakpoints cost a third of the lane's steps.** At every corner of a PULSE or PWL
+  edge ngspice cuts the next step to a tenth and the order to one. The lane's clocks, data and
+  aggressor are behavioural ``pwl(time)`` sources behind the same 50 ohm, which set no
+  breakpoints. The lane went from about 4.3 to 2.2 to 2.8 CPU seconds a bit.
+- **Behavioural pwl() runs on.** It extrapolates its last segment, so data inputs ramped to tens
+  of volts after their last edge and the pad eye read -29 mV. Each source holds its last level.
+- **Larger steps move the clock.** At a 50 or 100 ps maximum step the delayed slicer clock moved
+  by 30 to 45 ps, so the step bound stays at 25 ps.
 
 Offset bench
 ------------
