@@ -5,6 +5,7 @@ import json
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners
@@ -51,6 +52,22 @@ CHECKS = (
     ("deser_hold_slack_60mv_ps", 50, None, "plan"),
     ("cm_settle_data_ns", None, 2000, "plan"),
 )
+
+# FIGURES OF EACH BLOCK DECK, AS THE BLOCKS BENCH PRINTS THEM
+RENAMES = {
+    "loop0": {"cm_phase_margin_deg": "cm_phase_margin_code0_deg"},
+    "loop31": {"cm_phase_margin_deg": "cm_phase_margin_code31_deg"},
+    "serializer": {"serializer_errors": "serializer_errors"},
+    "slicer_trim": {"trim_lsb_mv_max": "trim_lsb_mv_max"},
+    "powerup_data": {"cm_settle_ns": "cm_settle_data_ns"},
+}
+for padcm in (300, 400):
+    RENAMES[f"preamp{padcm}"] = {name: f"{name}_cm{padcm}" for name in ("preamp_gain", "preamp_bw_ghz")}
+    RENAMES[f"frontend{padcm}"] = {name: f"{name}_cm{padcm}" for name in ("slicer_errors", "slicer_errors_small")}
+for amplitude in (60, 2):
+    RENAMES[f"deser{amplitude}"] = {"deser_errors": f"deser_errors_{amplitude}mv",
+                                    "setup_slack_ps_min": f"deser_setup_slack_{amplitude}mv_ps",
+                                    "hold_slack_ps_min": f"deser_hold_slack_{amplitude}mv_ps"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -103,10 +120,20 @@ def deck_by_deck(name, process, vdd, temp, passives):
     figures, failures = {}, []
     try:
         trimmed, codes, _ = bench.trims_and_delay(ctx)
-        figures.update(trimmed)
-        figures.update(bench.block_figures(ctx, codes))
     except (bench.BenchError, bench.measure.MeasureError) as error:
-        failures.append(str(error))
+        return figures, f"trims: {error}"
+    figures.update(trimmed)
+    with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+        runs = {tag: pool.submit(ctx.run, deck_name, tag, params) for deck_name, tag, params in bench.block_decks(ctx, codes)}
+    for tag, run_of_deck in runs.items():
+        try:
+            found = run_of_deck.result()
+        except bench.BenchError as error:
+            failures.append(str(error))
+            continue
+        for name, printed in RENAMES.get(tag, {}).items():
+            if name in found:
+                figures[printed] = found[name]
     try:
         found = ctx.run("rx_slicer_hyst.sp", "slicer_hyst_wide", {"span": "10m", "decisions": 400})
         figures["slicer_hysteresis_mv"] = found["hysteresis_mv"]
