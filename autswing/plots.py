@@ -35,7 +35,9 @@ def netlist_kind(folder):
     if not table.is_file():
         raise PlotError(f"{table}: missing, so the netlist of the run is unknown")
     with open(table, newline="") as handle:
-        kinds = {row["netlist"] for row in csv.DictReader(handle) if row["where"] == folder.name and row["netlist"]}
+        # Rows of commands that simulate no netlist (the logic bench) say "configured".
+        kinds = {row["netlist"] for row in csv.DictReader(handle)
+                 if row["where"] == folder.name and row["netlist"] in ("schematic", "extracted")}
     if not kinds:
         raise PlotError(f"{table}: no row at {folder.name}")
     return " and ".join(sorted(kinds))

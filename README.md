@@ -9,14 +9,17 @@ split source: it drives 0.8 mA into the far-end 100 ohm termination for an 80 mV
 preamplifier and samples it with two StrongARM slicers on the two edges of the forwarded clock,
 which each lane delays through its own 6-bit delay line. There is no equaliser and no CDR.
 
-This repository holds the first lane: one data lane and the clock lane, every block of the
-data path in transistors (xschem leaf cells and hand-written SPICE levels), the package model,
-the benches and the measurement code. The logic, the real-number model, the drawn front end and
-the flow are not built yet (see `signoff/pending`).
+This repository holds one data lane and the clock lane in transistors (xschem leaf cells and
+hand-written SPICE levels) with the package model, the link logic in SystemVerilog, and a
+real-number model of the lane on which the logic trains eight lanes. The codes that the logic
+finds on model lane 0 are the codes of the transistor lane. The drawn front end and the flow
+are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
 ```
+ 16b@125M -> tx_gearbox 16:8 --+                                             rx_gearbox 8:16, bit slip -> lane_fifo -> 16b@125M
+                               v                                             ^ (rtl/, with calibration, deskew, bring-up, registers)
  TX                                                      package 15 mm            RX
  d[7:0] @250M -> tx_serializer 8:1 -> tx_splitter -> tx_bridge ==pad== channel4 ==pad== rx_term -> rx_preamp -> rx_slicer x2 -> rx_deser 1:8 -> q[7:0], ck250
                  (tx_mux2 x7,                        ^ tx_dac 5b  (aggressor        3b trim ^                 even/odd ^ 6b trim
@@ -29,53 +32,114 @@ the flow are not built yet (see `signoff/pending`).
 | leaf cells | `cells/*.sch`, `cells/*.sym` | tx_clkbuf, tx_mux2, tx_splitter, tx_bridge, tx_dac, tx_vref, pad_esd, rx_term, rx_preamp, rx_slicer, rx_demux2, rx_divider, rx_delay, clk_buffer |
 | levels | `spice/*.spice` | tx_serializer, tx_driver and tx_lane, rx_deser, rx_lane, clock_tx and clock_rx |
 | package | `autswing/channel.py` | generates `channel4` (victim and aggressor pairs) and `channel2` |
-| benches | `bench/*.sp` | plain ngspice decks; `bench/lane.sp` is the whole lane |
-| bench script | `autswing/bench.py` | the `blocks` and `lane` command benches of `signoff/autswing.toml` |
+| logic | `rtl/*.sv` | gearboxes, lane FIFO, PRBS7/PRBS15, offset calibration, deskew, word alignment, bring-up, registers, eight-lane top |
+| model | `model/*.sv` | one lane (`lane_model`), the statistical eye and waveform (`lane_eye`), its own checks (`lane_check`) |
+| logic bench | `tb/tb_autswing.sv`, `tb/tb_reset.sv` | self-checking bench around eight model lanes (Verilator), reset test (Icarus) |
+| benches | `bench/*.sp` | plain ngspice decks; `bench/lane.sp` is the whole lane, `bench/model_*.sp` measure the model's parameters |
+| bench scripts | `autswing/bench.py`, `autswing/offset.py`, `autswing/logic.py` | the `blocks`, `lane`, `offset` and `logic` command benches of `signoff/autswing.toml` |
+| model runs | `autswing/model_params.py`, `autswing/model_runs.py` | parameter measurement at the corner, training, statistical eye and waveform |
 | measurements | `autswing/measure.py` | bit compare, eye, far-end levels, energy, delay steps |
+
+## Logic
+
+The logic runs on the 125 MHz core clock, with `tx_gearbox` on the TX 250 MHz clock and each
+`rx_gearbox` on its lane's inverted 250 MHz clock. The transmitter runs a fixed timeline from its
+reset (idle to cycle 4,095, PRBS7 to 12,287, the framing word 16'h0F35 to 16,382, the marker
+16'hF0CA at 16,383, then data), and the receiver trains against it from its own reset: offset
+calibration by successive approximation on the idle line, a scan of the 64 delay codes on
+PRBS7 with even and odd slicers kept apart and centred modulo one UI, bit slip on the framing
+word, and lane-to-lane alignment on the marker with one common valid. A lane whose calibration,
+scan or marker fails is flagged and masked.
+
+| address | register |
+|---|---|
+| 0x00, 0x01, 0x02 | swing code (5 bits), termination code (3 bits), one UI in delay codes (per part, written once) |
+| 0x03 | transmit and check patterns |
+| 0x04 to 0x09 | link status, flags, ready, trained, receive and transmit cycle counts |
+| 0x10 + 16 lane + 0 to 8 | even trim, odd trim, delay code, status, alignment, error count, transmit delay, even and odd centres |
+
+`doc/model.rst` describes the model, its parameters and the training run.
 
 ## Results
 
 Every figure below is from the schematic (transistor netlists from xschem, estimated wire loads,
-no layout), printed by the `blocks` or `lane` bench of `signoff run signoff/autswing.toml` at
-the corner named. The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns
-preamble, with both slicer trims at mid-code and the delay code found from a short run of the
-clock and data paths at the same corner; a run of 152 bits proves no low error rate. A limit
-marked "plan" is a target of the architecture, not of the specification. The decision instant
-of a slicer is taken as its clock pin's falling edge at half supply; the StrongARM's own
-aperture delay is not included.
+no layout) or, where marked, from the model, as printed by the `blocks`, `lane`, `offset` and
+`logic` benches in the clean-clone CI run of commit cf85c1b (`signoff run
+signoff/autswing.toml`, which ended `SIGNOFF OPEN` with only the flow rows failing, all of them
+on the pending list). The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns
+preamble, on the codes that the logic found on model lane 0 at the same corner; a run of 152
+bits proves no low error rate. A limit marked "plan" is a target of the architecture, and
+"project" a row of `signoff/autswing.toml` beside the specification's.
 
-| figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit | bench |
-|---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared, with the aggressor switching | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 | lane |
-| far-end swing after trim (mV) | 79.1 | 80.1 | 80.2 | 70.4 to 89.6 | blocks, lane |
-| far-end common mode (mV) | 349.6 | 344.7 | 361.9 | 300 to 400 | blocks, lane |
-| trim codes: termination / DAC | 4 / 14 | 7 / 14 | 2 / 16 | | blocks |
-| termination after trim (ohm) | 101.5 | 102.6 | 97.3 | | blocks |
-| eye at the receiver pads: height (mV) / width (UI) | 157.8 / 0.90 | 160.3 / 0.85 | 159.8 / 0.92 | 30 mV and 0.6 UI at ss | lane |
-| eye at the slicer input: height (mV) / width (UI) | 410 / 0.91 | 340 / 0.87 | 484 / 0.92 | | lane |
-| slicer decisions from the eye centre (UI) | 0.04 | 0.07 | 0.03 | 0.1 (project) | lane |
-| delay line: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above | blocks |
-| delay line: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff | blocks |
-| delay code used by the lane | 39 | 15 | 20 | | lane |
-| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 2.99 | 2.64 | 3.38 | 16 at tt (stretch 10) | lane |
-| of which TX / TX clock buffers / RX / clock lane over 8 | 0.99 / 0.15 / 1.51 / 0.35 | 0.93 / 0.13 / 1.27 / 0.31 | 1.10 / 0.16 / 1.72 / 0.40 | | lane |
-| CM loop phase margin, DAC code 0 / 31 (degrees) | 102 / 109 | 102 / 113 | 103 / 108 | 60 (plan) | blocks |
-| CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) | blocks |
-| serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | | blocks |
-| package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted | blocks |
-| package pulse against the inverse FFT of its SDD21 (% of peak) | 0.80 | 0.80 | 0.80 | | blocks |
-| clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | | blocks |
-| preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.27 / 2.36 | 2.84 / 2.89 | 2 (plan) | blocks |
-| preamp bandwidth at pad CM 300 / 400 mV (GHz) | 2.22 / 2.20 | 1.85 / 1.80 | 2.76 / 2.73 | 1.5 at ss (plan) | blocks |
-| preamp output CM at pad CM 300 / 400 mV (mV) | 449 / 445 | 428 / 424 | 473 / 469 | 420 to 600 (plan) | blocks |
-| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 468 | 0 / 604 | 0 / 369 | | blocks |
-| slicer, 2 mV pad step: wrong decisions of 10 | 0 | 0 | 3 | listed in pending | blocks |
-| slicer trim: largest step at the pads (mV) / range (mV) | 1.71 / +47, -45 | 1.76 / +50, -49 | 1.50 / +43, -44 | 2 mV step (plan) | blocks |
-| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 260 / 213 | 0 / 192 / 280 | 0 / 307 / 171 | 50 ps slack (plan) | blocks |
-| deserialiser, 2 mV slicer input: errors of 136 bits / least setup / least hold slack (ps) | 0 / 214 / 214 | 0 / 115 / 279 | 61 / 249 / 169 | listed in pending | blocks |
+### Lane (transistors, with the aggressor switching)
+
+| figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 |
+| eye at the receiver pads: height (mV) / width (UI) | 157.9 / 0.89 | 160.3 / 0.85 | 159.8 / 0.91 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 417.7 / 0.89 | 331.8 / 0.85 | 464.6 / 0.92 | |
+| model's eye at the slicer input, same bits and window (mV / UI) | 402.4 / 0.90 | 344.3 / 0.84 | 442.3 / 0.92 | |
+| model against transistors: height / width error (%) | 3.7 / 0.35 | 3.8 / 0.26 | 4.8 / 0.42 | 20 |
+| codes from model lane 0: delay / even trim / odd trim | 34 / 32 / 32 | 11 / 32 / 32 | 58 / 32 / 32 | |
+| slicer decisions from the eye centre (UI) | 0.038 | 0.022 | 0.076 | 0.1 (project) |
+| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.04 | 2.69 | 3.52 | 16 at tt (stretch 10) |
+| of which TX / TX clock buffers / RX / clock lane over 8 | 0.99 / 0.15 / 1.56 / 0.35 | 0.93 / 0.13 / 1.32 / 0.31 | 1.10 / 0.16 / 1.86 / 0.40 | |
+
+The decision instant is the slicer's clock-pin falling edge plus its aperture offset measured
+at the corner (69, 82 and 50 ps).
+
+### Training and model
+
+| figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| training cycles of eight lanes (model) | 8,716 | 8,751 | 8,709 | 20,000 |
+| eye width at 1e-12, estimate (model) | 0.878 | 0.821 | 0.908 | 0.5 (stretch) |
+| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.78 / 0.42 | 0.86 / 0.60 | 0.71 / 0.31 | |
+| one UI in delay codes (per-part register) | 36.7 | 32.4 | 40.7 | |
+| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.9 / -27.4 / -2.4 | -16.9 / -60.5 / -2.6 | -26.7 / -15.7 / -1.8 | |
+
+The logic bench (`logic`, RTL around eight model lanes on the nominal parameters, and the reset
+test in Icarus) ran 18 cases with 0 failures. The logic fault (`tests/faults/logic_wrap_rule.patch`,
+the UI-wrap rule of deskew dropped) was caught by the same bench.
+
+### Offset over mismatch (transistors, 30 fixed seeds at tt)
+
+| figure | even slicer | odd slicer | limit |
+|---|---|---|---|
+| offset at the pads before trim: sigma / range (mV) | 8.34 / -19.1 to 17.1 | 7.78 / -15.3 to 13.1 | printed |
+| offset at the pads after trim, worst (mV) | 1.73 | 2.36 | 8 |
+| trim codes found | 17 to 45 | 20 to 42 | |
+| samples whose decision changes between the final code and its neighbour | 27 of 30 | 23 of 30 | listed in pending |
+| clock duty error: mean / sigma / worst (ps) | 2.1 / 4.2 / 11.0 | | 50 (project) |
+| clock lane preamp DC offset at the pads, sigma (mV) | 2.92 | | 2 (plan), listed in pending |
+
+### Blocks (transistors)
+
+| figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| far-end swing after trim (mV) | 79.1 | 80.1 | 80.2 | 70.4 to 89.6 |
+| far-end common mode (mV) | 349.6 | 344.7 | 361.9 | 300 to 400 |
+| trim codes: termination / DAC | 4 / 14 | 7 / 14 | 2 / 16 | |
+| termination after trim (ohm) | 101.5 | 102.6 | 97.3 | |
+| delay line: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
+| delay line: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
+| CM loop phase margin, DAC code 0 / 31 (degrees) | 102 / 109 | 102 / 113 | 103 / 108 | 60 (plan) |
+| CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) |
+| serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | |
+| package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
+| clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | |
+| preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.27 / 2.36 | 2.84 / 2.89 | 2 (plan) |
+| preamp bandwidth at pad CM 300 / 400 mV (GHz) | 1.92 / 1.90 | 1.60 / 1.56 | 2.37 / 2.35 | 1.5 at ss (plan) |
+| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 459 | 0 / 597 | 0 / 360 | |
+| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 0 / 0 | 0 / 0 | |
+| slicer hysteresis (mV) | 0.70 | 0.75 | 0.35 | 1 (project) |
+| slicer trim: largest step at the pads (mV) / range (mV) | 1.50 / +45, -43 | 1.76 / +48, -47 | 1.68 / +41, -42 | 2 mV step (plan) |
+| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 266 / 210 | 0 / 196 / 278 | 0 / 316 / 166 | 50 ps slack (plan) |
+| deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 199 / 210 | 0 / 127 / 278 | 0 / 266 / 166 | 50 ps slack (plan) |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
-in `signoff/pending`, which `signoff run` prints.
+in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
+corners and `doc/cpu_time.rst` the CPU time of each bench.
 
 ## Notes on the figures
 
@@ -90,30 +154,63 @@ in `signoff/pending`, which `signoff run` prints.
   rather than +-20%, so that one code lands within 3% of 100 ohm at both resistor corners.
 - With no clock at its input the clock buffer's self-biased inverters sit at their switching
   point and draw about 1.2 mA at tt.
+- The two slicers share the preamp output. The reset of one used to kick the other's input by
+  about 4 mV with the sign of its own last decision, and at ff both slicers then held one value
+  on a 2 mV input. Half-size PMOS neutralisers from each input-pair drain to the opposite input
+  cancel the kick (`doc/failures.rst`). The wider tail that the neutralisers needed leaves the
+  preamp's bandwidth at ss at 1.56 GHz against 1.5, and the trim at ff has one backward step of
+  0.75 mV (the trim bench's monotonic flag is 0 there).
+- The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 3
+  even and 7 odd samples of 30 the decision did not change between the final code and its
+  neighbour, which the logic's check would flag; the offset after trim is within the limit in
+  every sample. This stays listed until it is understood.
+- The model's slicer-input eye agrees with the transistors' within 5% because it carries three
+  edge shifts of the transmitter measured at the corner; a plain pulse-response sum was 0.07 UI
+  too wide (`doc/model.rst`).
+- The clock lane's preamp keeps 2.92 mV sigma of DC offset against the plan's 2 mV. The clock
+  buffer couples its input through capacitors, so the DC offset does not reach the clock, and
+  the duty error is 11 ps at worst against the 50 ps budget.
+- At the crossed corners (`doc/sweeps.rst`) the slicer's hysteresis at ss, -40 C, 1.71 V is
+  about 12 mV and the deserialiser's 250 MHz clock stops there; these and the plan targets missed
+  at other crossings are listed in `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines); it runs the benches
 at the typical, slow and fast corners and holds every figure to the locked limits in
-`signoff/autswing.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. The
-lane today ends `SIGNOFF OPEN`: everything that fails is on the pending list.
+`signoff/autswing.limits.toml` and the project's rows in `signoff/autswing.toml`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. Today's run ends `SIGNOFF OPEN`: everything
+that fails is on the pending list.
 
 ## Set-up
 
-The design machines carry ngspice, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with
-numpy and `signoff`. `.ci/run` installs the rest and runs the test command.
+The design machines carry ngspice, xschem, Verilator, Icarus Verilog, the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and `signoff`. `.ci/run` installs the rest and runs the test
+command.
 
 ```
-make lane CORNER=tt_25C_1v80    # the transistor lane at the typical corner (about 15 CPU minutes)
+make model                      # Verilator builds of the model and the logic bench, the Icarus reset test
+make logic                      # the logic bench and the reset test
+make lane CORNER=tt_25C_1v80    # the transistor lane at one corner (about 20 CPU minutes)
+make blocks CORNER=ss_125C_1v71 # trims, model parameters, block benches and training at one corner
+make sweeps                     # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
 make test                       # unit tests, then signoff run on the whole configuration
 ```
 
-`make blocks CORNER=...` runs the trims and block benches at one corner, and
-`python3 -m autswing.deck bench/NAME.sp --corner NAME` runs one block bench while designing.
+`python3 -m autswing.deck bench/NAME.sp --corner NAME` runs one deck while designing, with the
+same model header and start-up file as sign-off's runs (`bench/rx_slicer_trim.sp` at ss gives
+a largest trim step of 1.76184 mV both ways). `python3 -m autswing.plots` draws the eye or
+bathtub plots from a bench folder of a signoff run, and `python3 -m autswing.cputime` the CPU
+table.
 
 ## Documents
 
 - `doc/design_note.rst`: each change from the 0.18 um original and why.
 - `doc/design_review.rst`: the review's findings and the bench that covers each.
+- `doc/model.rst`: the real-number model, its parameters and the training run.
 - `doc/failures.rst`: design failures met, with cause and fix.
-- `doc/channel_loss.png`, `doc/eye_pads_tt.png`: package loss and the eye at the receiver pads.
+- `doc/sweeps.rst`: the blocks bench at the crossed corners.
+- `doc/cpu_time.rst`: CPU time of each bench at each corner.
+- `doc/channel_loss.png`: package loss. `doc/eye_pads_tt.png`, `doc/eye_slicer_ss.png`: eyes at
+  the receiver pads at tt and at the slicer input at ss. `doc/bathtub_ss.png`: the model's
+  bathtub at ss. Each plot names the run that made it.
