@@ -100,8 +100,10 @@ def run(name):
             figures[match.group(1)] = float(match.group(2))
     failure = None
     if result.returncode != 0 or not figures:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        failure = " ".join(tail) or f"signoff sim exited {result.returncode}"
+        output = result.stdout + result.stderr
+        reason = re.search(r"blocks failed at [^:]+: (.+?)(?:; see |$)", output, re.MULTILINE)
+        failure = reason.group(1) if reason else " ".join(output.strip().splitlines()[-3:])
+        failure = failure or f"signoff sim exited {result.returncode}"
     return figures, failure
 
 

@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit cf85c1b.
+CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit cf85c1b, made while the crossed-corner sweep ran beside it with three ngspice workers, so the machine was loaded past its 8 cores.
 The table is written by ``python3 -m autswing.cputime`` from that run's folders.
 
 .. list-table::
