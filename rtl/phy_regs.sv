@@ -47,28 +47,6 @@ module phy_regs
   input  logic [LANES-1:0][7:0]  centre2_odd
 );
 
-  // ADDRESS MAP
-  localparam logic [7:0] SWING = 8'h00;
-  localparam logic [7:0] TERM = 8'h01;
-  localparam logic [7:0] UI_CODES = 8'h02;
-  localparam logic [7:0] PATTERN = 8'h03;
-  localparam logic [7:0] LINK_STATUS = 8'h04;
-  localparam logic [7:0] FLAGS = 8'h05;
-  localparam logic [7:0] READY = 8'h06;
-  localparam logic [7:0] TRAINED = 8'h07;
-  localparam logic [7:0] RX_CYCLE = 8'h08;
-  localparam logic [7:0] TX_CYCLE = 8'h09;
-  localparam logic [7:0] LANE_BASE = 8'h10;   // 16 registers a lane
-  localparam logic [3:0] TRIM_EVEN = 4'h0;
-  localparam logic [3:0] TRIM_ODD = 4'h1;
-  localparam logic [3:0] DELAY = 4'h2;
-  localparam logic [3:0] STATUS = 4'h3;
-  localparam logic [3:0] ALIGNMENT = 4'h4;
-  localparam logic [3:0] ERRORS = 4'h5;
-  localparam logic [3:0] TX_DELAY = 4'h6;
-  localparam logic [3:0] CENTRE_EVEN = 4'h7;
-  localparam logic [3:0] CENTRE_ODD = 4'h8;
-
   localparam logic [5:0] NOMINAL_UI_CODES = 6'd37;
 
   logic lane_access;

@@ -74,32 +74,14 @@ module tb_autswing;
     );
   end
 
-  // REGISTER MAP
-  localparam logic [7:0] SWING = 8'h00;
-  localparam logic [7:0] TERM = 8'h01;
-  localparam logic [7:0] UI_CODES = 8'h02;
-  localparam logic [7:0] PATTERN = 8'h03;
-  localparam logic [7:0] LINK_STATUS = 8'h04;
-  localparam logic [7:0] FLAGS = 8'h05;
-  localparam logic [7:0] READY = 8'h06;
-  localparam logic [7:0] TRAINED = 8'h07;
-  localparam logic [3:0] TRIM_EVEN = 4'h0;
-  localparam logic [3:0] TRIM_ODD = 4'h1;
-  localparam logic [3:0] DELAY = 4'h2;
-  localparam logic [3:0] STATUS = 4'h3;
-  localparam logic [3:0] ALIGNMENT = 4'h4;
-  localparam logic [3:0] ERRORS = 4'h5;
-  localparam logic [3:0] TX_DELAY = 4'h6;
-  localparam logic [3:0] CENTRE_EVEN = 4'h7;
-  localparam logic [3:0] CENTRE_ODD = 4'h8;
-
+  // STATUS BITS
   localparam int STATUS_CHECK_LOCKED = 6;
   localparam int STATUS_FLAG_CAL = 8;
   localparam int STATUS_FLAG_DESKEW = 9;
   localparam int STATUS_FLAG_MARKER = 10;
 
   function automatic logic [7:0] lane_register(int lane, logic [3:0] field);
-    return 8'h10 + 8'(16 * lane) + 8'(field);
+    return LANE_BASE + 8'(16 * lane) + 8'(field);
   endfunction
 
   task automatic write_register(logic [7:0] address, logic [15:0] value);
