@@ -127,7 +127,7 @@ Deserialiser
   trim devices went from 1.55 to 1.8 um, which raised the hysteresis at ss to 0.75 mV.
 - **Deserialiser bench time step.** The 61 of 136 wrong bits at ff with a 2 mV slicer input came
   from the deck's 40 ps maximum step, which cannot resolve a 2 mV regeneration. At 10 ps the same
-  slicer gives 0 of 136. The deck's step is now bounded accordingly.
+  slicer gives 0 of 136 (design run at ff, schematic). The deck's step is now bounded accordingly.
 
 Bench speed and design runs
 ---------------------------
@@ -139,7 +139,8 @@ Bench speed and design runs
 - **Stimulus breakpoints cost a third of the lane's steps.** At every corner of a PULSE or PWL
   edge ngspice cuts the next step to a tenth and the order to one. The lane's clocks, data and
   aggressor are behavioural ``pwl(time)`` sources behind the same 50 ohm, which set no
-  breakpoints. The lane went from about 4.3 to 2.2 to 2.8 CPU seconds a bit.
+  breakpoints. The lane went from about 4.3 to 2.2 to 2.8 CPU seconds a bit
+  (``signoff sim`` of the lane bench at tt and ss, schematic).
 - **Behavioural pwl() runs on.** It extrapolates its last segment, so data inputs ramped to tens
   of volts after their last edge and the pad eye read -29 mV. Each source holds its last level.
 - **Larger steps move the clock.** At a 50 or 100 ps maximum step the delayed slicer clock moved

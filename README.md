@@ -158,8 +158,8 @@ corners and `doc/cpu_time.rst` the CPU time of each bench.
   about 4 mV with the sign of its own last decision, and at ff both slicers then held one value
   on a 2 mV input. Half-size PMOS neutralisers from each input-pair drain to the opposite input
   cancel the kick (`doc/failures.rst`). The wider tail that the neutralisers needed leaves the
-  preamp's bandwidth at ss at 1.56 GHz against 1.5, and the trim at ff has one backward step of
-  0.75 mV (the trim bench's monotonic flag is 0 there).
+  preamp's bandwidth at ss at 1.56 GHz against 1.5, and the trim at ff has one backward step (the
+  trim bench's monotonic flag is 0 there; 0.75 mV in a design run of `bench/rx_slicer_trim.sp`).
 - The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 3
   even and 7 odd samples of 30 the decision did not change between the final code and its
   neighbour, which the logic's check would flag; the offset after trim is within the limit in
