@@ -3,12 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist channel model logic sweeps blocks lane test signoff clean
+.PHONY: all netlist gds layout channel model logic sweeps blocks lane test signoff clean
 
 CORNER ?= tt_25C_1v80
 JOBS ?= $(shell nproc)
 
-all: netlist channel model
+all: netlist gds channel model
 
 # XSCHEM NETLISTS
 netlist: $(NETLISTS)
@@ -20,6 +20,34 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 clean:
 	rm -rf build
+
+# DRAWN FRONT END
+# Each script draws its cell in build/layout/CELL/, where Magic also writes the GDS that signoff reads.
+LAYOUT := rx_term rx_preamp rx_slicer
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+GDS := $(foreach cell,$(LAYOUT),build/layout/$(cell)/$(cell).gds)
+
+define DRAW
+build/layout/$(1)/$(1).gds: layout/$(1).tcl
+	@rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && $(MAGIC) ../../../layout/$(1).tcl > draw.log 2>&1 || { tail -20 draw.log; exit 1; }
+	@test -s $$@
+endef
+$(foreach cell,$(LAYOUT),$(eval $(call DRAW,$(cell))))
+
+gds: $(GDS)
+
+layout: gds netlist
+	@for cell in $(LAYOUT); do \
+	  printf 'set cell %s\nsource ../../../layout/drc.tcl\n' $$cell | (cd build/layout/$$cell && $(MAGIC) > drc.log 2>&1) \
+	    || { tail -20 build/layout/$$cell/drc.log; exit 1; }; \
+	  grep -H "drc_errors" build/layout/$$cell/drc.log; \
+	done
+	signoff extract signoff/rx_frontend.toml
+	@for cell in $(LAYOUT); do \
+	  klayout -b -r autswing/layout_png.py -rd gds=build/layout/$$cell/$$cell.gds -rd png=doc/layout_$$cell.png -rd lyp=$(LYP) || exit 1; \
+	done
 
 # CHANNEL MODEL
 channel: build/channel/channel.spice
@@ -67,11 +95,18 @@ lane: all
 	signoff sim signoff/autswing.toml lane --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
+# The drawn front end's short run goes beside the lane's, and its report follows.
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
-	signoff run -j $(JOBS) signoff/autswing.toml
+	@signoff run -j 2 signoff/rx_frontend.toml > build/rx_frontend.log 2>&1 & front=$$!; \
+	  echo "signoff run -j $(JOBS) signoff/autswing.toml"; \
+	  signoff run -j $(JOBS) signoff/autswing.toml; lane=$$?; \
+	  wait $$front; analog=$$?; \
+	  echo "signoff run -j 2 signoff/rx_frontend.toml"; cat build/rx_frontend.log; \
+	  test $$lane -eq 0 && test $$analog -eq 0
 
 signoff: all
+	signoff run -j $(JOBS) signoff/rx_frontend.toml
 	signoff run -j $(JOBS) signoff/autswing.toml

@@ -381,7 +381,7 @@ def block_figures(ctx, codes):
         "serializer_errors", "serializer_bits", "clk_to_q_ps", "clk_to_q_min_ps", "clk_to_q_max_ps")}))
     for padcm in (300, 400):
         figures.update(renamed(found[f"preamp{padcm}"], f"preamp{padcm}", {name: f"{name}_cm{padcm}" for name in (
-            "preamp_gain", "preamp_bw_ghz", "preamp_out_cm_mv", "headroom_mv")}))
+            "preamp_gain", "preamp_bw_ghz", "preamp_out_cm_mv", "vsd_min_mv")}))
         figures.update(renamed(found[f"frontend{padcm}"], f"frontend{padcm}", {name: f"{name}_cm{padcm}" for name in (
             "slicer_errors", "slicer_ck_to_q_ps", "slicer_errors_small", "slicer_ck_to_q_small_ps")}))
     figures.update(renamed(found["slicer_trim"], "slicer_trim", {name: name for name in (

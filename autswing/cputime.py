@@ -9,6 +9,8 @@ from . import deck
 
 BENCHES = ("blocks", "lane", "offset")
 FOLDER = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
+DECK_CPU = re.compile(r"^ngspice cpu (?P<seconds>[0-9.]+) s$", re.MULTILINE)
+LARGEST = 15
 
 
 def gather(spec):
@@ -28,7 +30,19 @@ def gather(spec):
     return table
 
 
-def write(table, run, out):
+def gather_decks(spec):
+    """CPU seconds of each deck run of the benches, summed over corners and samples, by bench and run name."""
+    decks = {}
+    for name in BENCHES:
+        for log in sorted(Path(spec).glob(f"{name}/*/*/run.log")):
+            match = DECK_CPU.search(log.read_text())
+            if match:
+                key = (name, log.parent.name)
+                decks[key] = decks.get(key, 0.0) + float(match.group("seconds"))
+    return decks
+
+
+def write(table, run, out, decks=None):
     lines = [
         "CPU time of the benches",
         "=======================",
@@ -50,6 +64,21 @@ def write(table, run, out):
         lines += [f"   * - {bench_name}", f"     - {corner}", f"     - {runs}", f"     - {seconds / 60:.1f}"]
     lines += ["", f"In all {total / 60:.0f} CPU minutes. The logic bench, the logic fault's rebuild and rerun, "
               "the Verilator builds and the unit tests do not print their CPU time and are not in the table.", ""]
+    if decks:
+        lines += [
+            f"The {LARGEST} costliest deck runs, each summed over corners and samples (ngspice's own CPU time):",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Bench",
+            "     - Run",
+            "     - CPU minutes",
+        ]
+        ranked = sorted(decks.items(), key=lambda item: -item[1])[:LARGEST]
+        for (bench_name, tag), seconds in ranked:
+            lines += [f"   * - {bench_name}", f"     - {tag}", f"     - {seconds / 60:.1f}"]
+        lines.append("")
     Path(out).write_text("\n".join(lines))
 
 
@@ -60,7 +89,7 @@ def main(argv=None):
     parser.add_argument("out")
     args = parser.parse_args(argv)
     try:
-        write(gather(args.spec), args.run, args.out)
+        write(gather(args.spec), args.run, args.out, gather_decks(args.spec))
     except (OSError, ValueError) as error:
         print(f"no table: {error}", file=sys.stderr)
         return 1

@@ -73,6 +73,16 @@ def substitute(text, params):
     return text
 
 
+def with_cells(text):
+    """The deck with the corner's models and the cell netlists included under its title line.
+
+    The decks carry no includes of their own, so the three front-end decks also run unchanged
+    under signoff, which supplies models and cells itself.
+    """
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include header.spice\n.include cells.spice\n{body}"
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -91,6 +101,26 @@ def check_log(text, may_fail=()):
                 raise DeckError(f"ngspice: {line.strip()}")
 
 
+def simulate(name, folder, env, timeout):
+    """ngspice on one deck, its output in run.log; returns its own CPU seconds, exit code and time-out."""
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime, process.returncode, expired.is_set()
+
+
 def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOUT, extra=None):
     """Run DECK in FOLDER with the given model header and cell netlists; return its figures."""
     deck = Path(deck)
@@ -104,19 +134,17 @@ def run(deck, folder, header, netlists, params=None, may_fail=(), timeout=TIMEOU
             handle.write(f".include {Path(path).resolve()}\n")
     for name, content in (extra or {}).items():
         (folder / name).write_text(content)
-    text = substitute(deck.read_text(), params or {})
+    text = with_cells(substitute(deck.read_text(), params or {}))
     (folder / deck.name).write_text(text)
     env = environment()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True, timeout=timeout
-        )
-    except subprocess.TimeoutExpired as error:
-        raise DeckError(f"{deck.name}: ngspice did not finish in {timeout} s") from error
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise DeckError(f"{deck.name}: ngspice exit {result.returncode}, see {folder / 'run.log'}")
+    seconds, code, timed_out = simulate(deck.name, folder, env, timeout)
+    log = (folder / "run.log").read_text()
+    with open(folder / "run.log", "a") as handle:
+        handle.write(f"ngspice cpu {seconds:.2f} s\n")
+    if timed_out:
+        raise DeckError(f"{deck.name}: ngspice did not finish in {timeout} s")
+    if code != 0:
+        raise DeckError(f"{deck.name}: ngspice exit {code}, see {folder / 'run.log'}")
     check_log(log, may_fail)
     return figures(log)
 

@@ -1,6 +1,4 @@
 channel SDD21, crosstalk and pulse through 50 ohm per line
-.include header.spice
-.include cells.spice
 
 .param rscale=1
 .param cscale=1

@@ -1,6 +1,4 @@
 clk_buffer from the clock lane's preamplifier to eight lanes
-.include header.spice
-.include cells.spice
 
 .param cm=0.5
 .param amp=0.1

@@ -1,6 +1,4 @@
 lane transient through pads and channel with the aggressor switching
-.include header.spice
-.include cells.spice
 .include stimulus.spice
 
 * SUPPLIES

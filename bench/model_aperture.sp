@@ -1,6 +1,4 @@
 model slicer decision instant after its clock-pin falling edge
-.include header.spice
-.include cells.spice
 .include codes.spice
 
 .param padcm=0.35

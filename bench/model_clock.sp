@@ -1,6 +1,4 @@
 model clock paths from the ck1g edge at the TX source to both slicers' clock pins
-.include header.spice
-.include cells.spice
 .include stimulus.spice
 
 * SUPPLIES AND REFERENCE CURRENTS

@@ -1,6 +1,4 @@
 model preamp gain, pole, saturation and integrated noise of the data and clock front ends
-.include header.spice
-.include cells.spice
 .include codes.spice
 
 .param padcm=0.35

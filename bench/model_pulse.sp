@@ -1,6 +1,4 @@
 model pulse and crosstalk responses from the TX word inputs to the slicer inputs
-.include header.spice
-.include cells.spice
 .include stimulus.spice
 
 * SUPPLIES

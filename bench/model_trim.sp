@@ -1,6 +1,4 @@
 model slicer trim step at the slicer input, codes 24 and 40
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param track=0.25m

@@ -1,6 +1,4 @@
 clock lane front end and clk_buffer over mismatch: preamp offset and duty of the buffered clock
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param term_code=4

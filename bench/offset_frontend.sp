@@ -1,6 +1,4 @@
 rx front end offset over mismatch: trim search and trip points of both slicers
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param term_code=4

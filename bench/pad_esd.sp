@@ -1,6 +1,4 @@
 pad_esd capacitance at the pad common mode
-.include header.spice
-.include cells.spice
 
 .param vpad=0.35
 

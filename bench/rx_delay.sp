@@ -1,6 +1,4 @@
 rx_delay over all 64 codes
-.include header.spice
-.include cells.spice
 
 .param window=5n
 .param settle=1n

@@ -1,6 +1,4 @@
 deserialiser behind both slicers, PRBS7 at 2 Gb/s
-.include header.spice
-.include cells.spice
 
 .param amp=60m
 .param trim_code=32

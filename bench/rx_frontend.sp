@@ -1,6 +1,4 @@
 rx front end: pads, termination, preamp and both slicers
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param swing=0.08
@@ -29,8 +27,11 @@ xesdp padp vdd 0 pad_esd
 xesdn padn vdd 0 pad_esd
 xterm padp padn cm vdd 0 0 vdd 0 rx_term
 xpre padp padn outp outn bias vdd 0 rx_preamp
-cwire_outp outp 0 20f
-cwire_outn outn 0 20f
+* Wires as in the lane level: pads to preamp 60 um, preamp to slicers 30 um.
+cwire_padp padp 0 15f
+cwire_padn padn 0 15f
+cwire_outp outp 0 8f
+cwire_outn outn 0 8f
 
 * SLICER CLOCKS
 * The odd slicer decides at the falling edge of cka, the even one at the falling edge of ckb.

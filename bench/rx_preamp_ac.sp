@@ -1,6 +1,4 @@
 rx_preamp gain, bandwidth, output CM, headroom and power
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param swing=0.08
@@ -27,8 +25,11 @@ xterm padp padn cm vdd 0 0 vdd 0 rx_term
 xpre padp padn outp outn bias vdd 0 rx_preamp
 xeven outp outn 0 qe qbe vdds 0 0 0 0 0 vdds 0 rx_slicer
 xodd outp outn vdds qo qbo vdds 0 0 0 0 0 vdds 0 rx_slicer
-cwire_outp outp 0 20f
-cwire_outn outn 0 20f
+* Wires as in the lane level: pads to preamp 60 um, preamp to slicers 30 um.
+cwire_padp padp 0 15f
+cwire_padn padn 0 15f
+cwire_outp outp 0 8f
+cwire_outn outn 0 8f
 
 .control
 set num_threads=1
@@ -37,10 +38,8 @@ set num_threads=1
 op
 let preamp_out_cm_mv = 1000 * (v(outp) + v(outn)) / 2
 let preamp_power_uw = -1e6 * vdd * i(vdd)
-let preamp_tail_ua = 1e6 * abs(@m.xpre.xm3.msky130_fd_pr__pfet_01v8[id])
 echo "preamp_out_cm_mv = $&preamp_out_cm_mv"
 echo "preamp_power_uw = $&preamp_power_uw"
-echo "preamp_tail_ua = $&preamp_tail_ua"
 let out_zero = v(outp) - v(outn)
 set out_zero = "$&out_zero"
 let high = v(srcp) + v(swing)
@@ -61,19 +60,19 @@ let preamp_offset_mv = -1000 * $out_zero / preamp_gain
 echo "preamp_offset_mv = $&preamp_offset_mv"
 
 * HEADROOM AT FULL SWING
-* Smallest source-drain voltage minus vdsat of the pair and the tail, with the pad difference at +swing.
+* Least source-drain voltage of the pair and the tail with the pad difference at +swing, from node
+* voltages alone, because the extracted cell renames its devices.
 alter vsrcp dc = $high
 alter vsrcn dc = $low
 op
-let margin1 = abs(@m.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin2 = abs(@m.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin3 = abs(@m.xpre.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpre.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let headroom_mv = 1000 * min(margin1, min(margin2, margin3))
-echo "headroom_mv = $&headroom_mv"
-let pair_margin_mv = 1000 * min(margin1, margin2)
-let tail_margin_mv = 1000 * margin3
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
+let pair_vsd = v(xpre.tail) - max(v(outp), v(outn))
+let tail_vsd = v(vdd) - v(xpre.tail)
+let pair_vsd_mv = 1000 * pair_vsd
+let tail_vsd_mv = 1000 * tail_vsd
+let vsd_min_mv = 1000 * min(pair_vsd, tail_vsd)
+echo "pair_vsd_mv = $&pair_vsd_mv"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "vsd_min_mv = $&vsd_min_mv"
 let swing_out_mv = 1000 * (v(outp) - v(outn))
 echo "swing_out_mv = $&swing_out_mv"
 .endc

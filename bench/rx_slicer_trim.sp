@@ -1,6 +1,4 @@
 rx_slicer offset trim referred to the pads, through the preamp
-.include header.spice
-.include cells.spice
 
 .param padcm=0.35
 .param tcode=10n
@@ -25,8 +23,9 @@ vcm cm 0 {padcm}
 epadp padp cm vint 0 0.5
 epadn padn cm vint 0 -0.5
 xpre padp padn outp outn bias vdd 0 rx_preamp
-cwire_outp outp 0 20f
-cwire_outn outn 0 20f
+* Wires as in the lane level: pads to preamp 60 um, preamp to slicers 30 um.
+cwire_outp outp 0 8f
+cwire_outn outn 0 8f
 
 * CLOCK AND SLICER
 vck cksrc 0 pulse({vdd} 0 1n 30p 30p 470p 1n)

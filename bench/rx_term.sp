@@ -1,6 +1,4 @@
 rx_term differential resistance over the trim codes
-.include header.spice
-.include cells.spice
 
 .param vcm=0.35
 .param vdiff=0.04
@@ -102,7 +100,7 @@ if abs(ohm - 100) < best_error
   let best_ohm = ohm
 end
 echo "term_best_code = $&best_code"
-echo "term_best_ohm = $&best_ohm"
+echo "r_diff_trimmed_ohm = $&best_ohm"
 let term_cm_v = v(cm4)
 echo "term_cm_v = $&term_cm_v"
 

@@ -1,6 +1,4 @@
 far-end swing and common mode over the DAC codes
-.include header.spice
-.include cells.spice
 
 .param term_code=4
 .param dac_code=16

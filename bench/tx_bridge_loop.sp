@@ -1,6 +1,4 @@
 tx_bridge: common-mode loop gain and static far-end levels with the channel and termination
-.include header.spice
-.include cells.spice
 
 .param code=0
 .param term_code=4

@@ -1,6 +1,4 @@
 tx_bridge: common-mode power-up from 0 V, idle or PRBS7, and a reference step
-.include header.spice
-.include cells.spice
 
 .param mode=0
 .param code=16

@@ -1,6 +1,4 @@
 tx_dac: sink current over the 32 codes into an M4 copy
-.include header.spice
-.include cells.spice
 
 .param vbottom=0.22
 

@@ -1,6 +1,4 @@
 tx_serializer: PRBS7 words through the 8:1 tree into the splitter
-.include header.spice
-.include cells.spice
 
 .param tlaunch=1n
 .param tedge=30p

@@ -1,6 +1,4 @@
 tx_splitter: delay match, crossing and idle at 2 Gb/s PRBS7
-.include header.spice
-.include cells.spice
 
 .param tedge=30p
 

@@ -31,13 +31,13 @@ C {lab_pin.sym} 20 -420 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 20 -480 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} -20 -450 0 0 {name=l11 lab=pbias}
 C {lab_pin.sym} 20 -450 0 1 {name=l12 lab=vdd}
-T {16 units; the replica loop sets about 0.5 mA at tt; wide for headroom at 450 mV pad CM and 1.71 V} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 -300 0 0 {name=R1 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {16 units; the replica loop sets about 0.72 mA at tt; wide for headroom at 450 mV pad CM and 1.71 V} 60 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 -300 0 0 {name=R1 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -330 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 500 -270 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 480 -300 0 0 {name=l15 lab=vss}
-T {1.8 k: 0.45 V at 0.25 mA; output pole near 2 GHz at ss with two slicers and 20 fF} 540 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 -150 0 0 {name=R2 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {1.26 k: 0.45 V at 0.36 mA; drawn, the output pole is near 1.7 GHz at ss with two drawn slicers and 8 fF of route} 540 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 -150 0 0 {name=R2 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -180 0 1 {name=l16 lab=outn}
 C {lab_pin.sym} 500 -120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 480 -150 0 0 {name=l18 lab=vss}
@@ -61,42 +61,42 @@ C {lab_pin.sym} 20 220 0 1 {name=l24 lab=reptail}
 C {lab_pin.sym} -20 250 0 0 {name=l25 lab=replica}
 C {lab_pin.sym} 20 250 0 1 {name=l26 lab=reptail}
 T {1/8 of one pair device; gives M4 the drain voltage of the tail at high pad CM} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 100 0 0 {name=R3 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 500 100 0 0 {name=R3 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 70 0 1 {name=l27 lab=replica}
 C {lab_pin.sym} 500 130 0 1 {name=l28 lab=rep1}
 C {lab_pin.sym} 480 100 0 0 {name=l29 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 540 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 620 100 0 0 {name=R4 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 620 100 0 0 {name=R4 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 70 0 1 {name=l30 lab=rep1}
 C {lab_pin.sym} 620 130 0 1 {name=l31 lab=rep2}
 C {lab_pin.sym} 600 100 0 0 {name=l32 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 100 0 0 {name=R5 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 740 100 0 0 {name=R5 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 740 70 0 1 {name=l33 lab=rep2}
 C {lab_pin.sym} 740 130 0 1 {name=l34 lab=rep3}
 C {lab_pin.sym} 720 100 0 0 {name=l35 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 780 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 860 100 0 0 {name=R6 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 860 100 0 0 {name=R6 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 860 70 0 1 {name=l36 lab=rep3}
 C {lab_pin.sym} 860 130 0 1 {name=l37 lab=rep4}
 C {lab_pin.sym} 840 100 0 0 {name=l38 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 900 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 980 100 0 0 {name=R7 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 980 100 0 0 {name=R7 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 980 70 0 1 {name=l39 lab=rep4}
 C {lab_pin.sym} 980 130 0 1 {name=l40 lab=rep5}
 C {lab_pin.sym} 960 100 0 0 {name=l41 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 1020 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1100 100 0 0 {name=R8 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1100 100 0 0 {name=R8 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 70 0 1 {name=l42 lab=rep5}
 C {lab_pin.sym} 1100 130 0 1 {name=l43 lab=rep6}
 C {lab_pin.sym} 1080 100 0 0 {name=l44 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 1140 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1220 100 0 0 {name=R9 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1220 100 0 0 {name=R9 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 70 0 1 {name=l45 lab=rep6}
 C {lab_pin.sym} 1220 130 0 1 {name=l46 lab=rep7}
 C {lab_pin.sym} 1200 100 0 0 {name=l47 lab=vss}
 T {load unit; eight in series at 1/16 of the tail current sit at the output CM} 1260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1340 100 0 0 {name=R10 L=6.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1340 100 0 0 {name=R10 L=4.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 70 0 1 {name=l48 lab=rep7}
 C {lab_pin.sym} 1340 130 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1320 100 0 0 {name=l50 lab=vss}

@@ -202,3 +202,37 @@ with one pointer count in Python, and nothing was simulated.
        arrive at the receiver's own cycle 16,383 within the guard plus the pipeline latency,
        else the lane flags.
      - Logic cases ``reset_skew_p1536`` and ``reset_skew_m1536``.
+
+Findings from the drawn front end
+---------------------------------
+
+These were found when the drawn cells were extracted and simulated, not in a review, and they
+changed the plan's front end in the same way as the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The block benches put a 20 fF wire estimate on each preamp output, which also stood for
+       the cell's own output wiring. Drawn, that wiring is extracted on top, and the drawn
+       preamp with the drawn slicers gave 1.50 GHz at ss against 1.5 GHz.
+     - preamp bandwidth row
+     - The benches carry the lane level's 8 fF route alone. The preamp's load and replica units
+       are 4.4 um instead of 6.8 um (1.26 kohm), and the replica loop raises the tail current to
+       about 0.72 mA at tt. The drawn preamp gives 1.74 GHz at ss with a gain of 2.01.
+     - ``preamp.bandwidth_ghz`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
+   * - 20
+     - The slicer's schematic carried no wiring. Drawn, its internal nodes carry 5.5 to 8 fF, a
+       small input resolves after the 460 ps evaluation phase, and the SR latch keeps its last
+       state: 15.6 mV of hysteresis at tt and no decision within +-20 mV at ss.
+     - slicer hysteresis row, every small-input decision
+     - Open. A larger StrongARM core with about half the wiring meets the row at ss in scaled
+       simulations of the extracted netlist, but a larger input pair loads the preamp; the
+       lane keeps the slicer's schematic until a redrawn cell meets both rows.
+     - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml``, listed in ``signoff/pending``.

@@ -204,3 +204,51 @@ Logic and model
   number, and keeps the old value on a bad number. The parameter reader splits lines into words
   and checks each number's characters first.
 - **Reserved words.** ``edge`` and ``bins`` are SystemVerilog keywords and broke the parse.
+
+Drawn front end
+---------------
+
+- **Device generators under a null display.** ``magic::gencell`` reported that the box tool must
+  be present and placed nothing in the top cell. The generators need a loaded cell and a box even
+  without a display. The scripts create and load the top cell and set a box first, build each
+  device with ``gencell_makecell`` and place it with ``getcell``.
+- **Via1 on narrow first metal (rx_term, 592 hits of via.5a).** The generators' 0.23 um source,
+  drain and gate metal is narrower than a via1 with its enclosure. Each via now sits on a first
+  metal patch 0.05 um wider than the via, and gate bars reach 0.2 um past the end pads.
+- **Guard-ring corner contacts (rx_term, mcon.2 and met1.1).** Contacts on all four sides of a
+  generator's ring collided at the corners. The rings carry metal on their top and bottom sides
+  only, and the dummy strips tie to those sides.
+- **Preamp outputs shorted to the substrate.** A first-metal bar meant to join the pair's
+  substrate ring to the resistor array's ring started at the far side of the pair's ring and
+  crossed every drain and tail strip. LVS reported outp and outn on the substrate's net. The bar
+  now runs only between the two facing ring sides.
+- **Preamp via pads too close (met1.2, met2.2).** The pair's tail strips and the tail row's drains
+  landed their via pads 0.06 um apart on the same rail. The pair's tail strips now end on their
+  well ring under a second-metal bar that climbs to a wider tail rail at both ends.
+- **Preamp output coupling to the tail.** Full-length first metal on the pair's drain and tail
+  strips put 8.6 fF between outn and tail, and the first clean layout gave 1.15 GHz at ss with a
+  20 fF wire estimate on each output. Drain metal now covers only the top of each strip and the
+  tail strips stop at the ring (4.8 fF), and the output rails are narrow and far apart.
+- **Preamp bandwidth on the drawn cell.** The block benches had put a 20 fF estimate on each
+  preamp output, meant for the cell's own output wiring and the route to the slicers together.
+  Drawn, the cell's own wiring is extracted, so the benches now carry the lane level's 8 fF route
+  alone. The drawn preamp still gave 1.52 GHz at ss with schematic slicers and 1.50 GHz with the
+  drawn slicers (1.5 GHz required), because its extracted drain and rail capacitance is about
+  14 fF a side and each drawn slicer input adds about 6 fF. The load and replica units were
+  shortened from 6.8 to 5.2 um and then to 4.4 um (1.8 to 1.26 kohm), and the replica loop raises
+  the tail current to keep the output CM at 0.45 V. With every cell drawn the preamp now gives
+  1.74 GHz at ss with a gain of 2.01 (``signoff run signoff/rx_frontend.toml`` in design runs).
+- **Drawn slicer holds its last decision.** The slicer's schematic carried no wiring, and the
+  drawn cell has 5.5 to 8 fF on pa, pb, oa, ob and the latch nodes. The StrongARM's outputs then
+  rise only after the input pair has stopped integrating, and a small input resolves after the
+  460 ps evaluation phase, so the SR latch keeps its last state. The extracted slicer shows
+  15.6 mV of hysteresis at tt, 0.15 mV at ff, and no flip of q within +-20 mV at ss. In
+  simulations of the extracted netlist with its devices and capacitors scaled, doubling the
+  StrongARM, the latch and its inverters and halving the wiring gave 0.15 mV at ss, but doubling
+  the input pair alone took the preamp's bandwidth at ss to 1.37 GHz, and a pair of 1.5 times
+  gave 1.35 to 2.6 mV. A redrawn slicer is not finished, and the cell is not yet returned to the
+  lane.
+- **Hysteresis deck outside its ramp.** The drawn slicer's threshold sits 6 to 7 mV off zero, which
+  the fixed +-3 mV ramp of the first deck could not reach. The deck now finds both thresholds with
+  a coarse pass of 2 mV a decision and centres the 0.05 mV pass between them, wide enough to
+  cover both.

@@ -26,3 +26,16 @@ def test_a_bench_without_its_cpu_time_fails(tmp_path):
         cputime.gather(tmp_path)
     with pytest.raises(ValueError, match="no bench"):
         cputime.gather(tmp_path / "nothing")
+
+
+def test_deck_runs_are_ranked(tmp_path):
+    log(tmp_path / "blocks" / "tt_25C_1v80", "cpu_s = 100\n")
+    for corner, seconds in (("tt_25C_1v80", 30), ("ss_125C_1v71", 90)):
+        run = tmp_path / "blocks" / corner / "deser60"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"deser_errors = 0\nngspice cpu {seconds}.00 s\n")
+    decks = cputime.gather_decks(tmp_path)
+    assert decks == {("blocks", "deser60"): 120.0}
+    out = tmp_path / "cpu.rst"
+    cputime.write(cputime.gather(tmp_path), "a test run", out, decks)
+    assert "deser60" in out.read_text() and "2.0" in out.read_text()

@@ -1,6 +1,4 @@
 resistor divider for the deck runner
-.include header.spice
-.include cells.spice
 .param top=1k
 v1 in 0 1.8
 r1 in mid {top}

@@ -1,6 +1,4 @@
 resistor divider whose measure fails
-.include header.spice
-.include cells.spice
 v1 in 0 1.8
 r1 in mid 1k
 r2 mid 0 1k

@@ -12,8 +12,10 @@ which each lane delays through its own 6-bit delay line. There is no equaliser a
 This repository holds one data lane and the clock lane in transistors (xschem leaf cells and
 hand-written SPICE levels) with the package model, the link logic in SystemVerilog, and a
 real-number model of the lane on which the logic trains eight lanes. The codes that the logic
-finds on model lane 0 are the codes of the transistor lane. The drawn front end and the flow
-are not built yet (see `signoff/pending`).
+finds on model lane 0 are the codes of the transistor lane. The receiver front end is drawn in
+Magic (`layout/`): the termination and the preamplifier return extracted to the lane, while the
+drawn slicer still misses its hysteresis row, so the lane runs the slicer's schematic (see
+`signoff/pending`). The logic has not been through the flow yet.
 
 ## Block diagram
 
@@ -30,6 +32,7 @@ are not built yet (see `signoff/pending`).
 | level | file | contents |
 |---|---|---|
 | leaf cells | `cells/*.sch`, `cells/*.sym` | tx_clkbuf, tx_mux2, tx_splitter, tx_bridge, tx_dac, tx_vref, pad_esd, rx_term, rx_preamp, rx_slicer, rx_demux2, rx_divider, rx_delay, clk_buffer |
+| layouts | `layout/*.tcl` | Magic scripts that draw rx_term, rx_preamp and rx_slicer from the kit's device generators (`make layout`) |
 | levels | `spice/*.spice` | tx_serializer, tx_driver and tx_lane, rx_deser, rx_lane, clock_tx and clock_rx |
 | package | `autswing/channel.py` | generates `channel4` (victim and aggressor pairs) and `channel2` |
 | logic | `rtl/*.sv` | gearboxes, lane FIFO, PRBS7/PRBS15, offset calibration, deskew, word alignment, bring-up, registers, eight-lane top |
@@ -39,6 +42,29 @@ are not built yet (see `signoff/pending`).
 | bench scripts | `autswing/bench.py`, `autswing/offset.py`, `autswing/logic.py` | the `blocks`, `lane`, `offset` and `logic` command benches of `signoff/autswing.toml` |
 | model runs | `autswing/model_params.py`, `autswing/model_runs.py` | parameter measurement at the corner, training, statistical eye and waveform |
 | measurements | `autswing/measure.py` | bit compare, eye, far-end levels, energy, delay steps |
+
+## Layout
+
+Each front-end cell is drawn by one Magic script from the kit's device generators, with wires
+placed by hand. `make gds` writes the GDS files under `build/layout/`, and `make layout` also runs
+Magic's full DRC on each cell, `signoff extract` for LVS, and KLayout for the pictures below.
+Extraction is of capacitance only.
+
+| cell | size (um) | area (um2) | how it is drawn |
+|---|---|---|---|
+| rx_term | 224.6 x 46.9 | 10,535 | the two legs mirrored about the centre tap in one row of 36 `res_high_po_5p73` strips (a dummy at each end), trim units next to the axis under their switches, pad straps on metal 3 along the pad edge, cm on metal 4 over both MIM capacitors |
+| rx_preamp | 41.95 x 35.66 | 1,496 | input pair as one 18-finger row with drains in A B B A A B B A order and a dummy at each end, in its own well tied to the tail; tail row of 16 units with the replica unit in the middle; load and replica resistors in one row of 12 equal units, loads in the middle |
+| rx_slicer | 39.2 x 116.7 | 4,575 | StrongARM, latch and output stage mirrored about the cell's axis, clock on the axis with a supply shield beside it; both R-2R ladders in one array of 40 strips with dummies |
+
+![rx_term](doc/layout_rx_term.png)
+![rx_preamp](doc/layout_rx_preamp.png)
+![rx_slicer](doc/layout_rx_slicer.png)
+
+`signoff run signoff/rx_frontend.toml` (kind analog) holds the three drawn cells to zero DRC
+errors in the kit's KLayout deck and Magic's full rules, to an LVS match with their schematics,
+and to one row each on the extracted netlist. The layout fault
+(`tests/faults/layout_pair_order.patch`, the preamp pair's last two drain strips swapped) is
+caught by LVS.
 
 ## Logic
 
@@ -184,17 +210,19 @@ that fails is on the pending list.
 
 ## Set-up
 
-The design machines carry ngspice, xschem, Verilator, Icarus Verilog, the sky130A kit under
+The design machines carry ngspice, xschem, Magic, KLayout, Verilator, Icarus Verilog, the sky130A kit under
 `$PDK_ROOT`, Python 3 with numpy and `signoff`. `.ci/run` installs the rest and runs the test
 command.
 
 ```
+make gds                        # the drawn front-end cells, from layout/*.tcl into build/layout/
+make layout                     # the same, then Magic's DRC, signoff extract (LVS) and doc/layout_*.png
 make model                      # Verilator builds of the model and the logic bench, the Icarus reset test
 make logic                      # the logic bench and the reset test
 make lane CORNER=tt_25C_1v80    # the transistor lane at one corner (about 20 CPU minutes)
 make blocks CORNER=ss_125C_1v71 # trims, model parameters, block benches and training at one corner
 make sweeps                     # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
-make test                       # unit tests, then signoff run on the whole configuration
+make test                       # unit tests, then signoff run on both configurations
 ```
 
 `python3 -m autswing.deck bench/NAME.sp --corner NAME` runs one deck while designing, with the
