@@ -233,6 +233,8 @@ changed the plan's front end in the same way as the findings above.
        state: 15.6 mV of hysteresis at tt and no decision within +-20 mV at ss.
      - slicer hysteresis row, every small-input decision
      - Open. A larger StrongARM core with about half the wiring meets the row at ss in scaled
-       simulations of the extracted netlist, but a larger input pair loads the preamp; the
-       lane keeps the slicer's schematic until a redrawn cell meets both rows.
+       simulations of the extracted netlist, but a larger input pair loads the preamp, and a
+       redrawn doubled slicer still gave 12.2 mV at ss. That layout also showed that the trim
+       gates' high-impedance ladders carry the trim pair's kick from one decision to the next.
+       The lane keeps the slicer's schematic until a redrawn cell meets both rows.
      - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml``, listed in ``signoff/pending``.

@@ -241,13 +241,38 @@ Drawn front end
 - **Drawn slicer holds its last decision.** The slicer's schematic carried no wiring, and the
   drawn cell has 5.5 to 8 fF on pa, pb, oa, ob and the latch nodes. The StrongARM's outputs then
   rise only after the input pair has stopped integrating, and a small input resolves after the
-  460 ps evaluation phase, so the SR latch keeps its last state. The extracted slicer shows
-  15.6 mV of hysteresis at tt, 0.15 mV at ff, and no flip of q within +-20 mV at ss. In
-  simulations of the extracted netlist with its devices and capacitors scaled, doubling the
-  StrongARM, the latch and its inverters and halving the wiring gave 0.15 mV at ss, but doubling
-  the input pair alone took the preamp's bandwidth at ss to 1.37 GHz, and a pair of 1.5 times
-  gave 1.35 to 2.6 mV. A redrawn slicer is not finished, and the cell is not yet returned to the
-  lane.
+  460 ps evaluation phase, so the SR latch keeps its last state. The drawn slicer shows 15.6 mV
+  of hysteresis at tt, 0.15 mV at ff, and no flip of q within +-20 mV at ss. In simulations of
+  the extracted netlist with its devices and capacitors scaled, doubling the StrongARM, the latch
+  and its inverters and halving the wiring gave 0.15 mV at ss, but doubling the input pair took
+  the preamp's bandwidth at ss to 1.37 GHz, and a pair of 1.5 times gave 1.35 to 2.6 mV.
+- **Redrawn slicer, doubled core.** A second layout of the doubled slicer with the core drawn
+  compactly gave 0.70 mV at tt, 12.2 mV at ss and 1.15 mV at ff (extracted). Its wiring barely
+  fell (pa 5.7, oa 8.1, latch 7.2, tail 8.6 fF), because most of it is coupling between the
+  columns of each device, which grows with its width, and the one-finger cross-coupled devices
+  put twice the schematic's drain area on oa. The doubled schematic itself shows 2.0 mV at ss.
+  Two faults outside the wiring were found. The trim gates vtrima and vtrimb hang on a ladder of
+  tens of kohm with a small gate capacitor, so the kick from pa and pb through the trim pair is
+  still there at the next decision; 10 pF on each (a diagnostic, not a design) took the doubled
+  schematic at ss from 2.0 to 0.2 mV. And Magic's extraction gives a device whose drain and
+  source are one net (the neutralisers) the whole diffusion of that net as its source area
+  (4.58 um2 on one finger), which adds junction capacitance on pa and pb. Neither is mended. The
+  second layout and its resized schematic were not committed; the figures are from ``signoff sim``
+  runs on them, and the lane keeps the first slicer's schematic.
+- **Generator cells shared by equal devices.** In the second slicer layout two devices had the
+  same parameters, the generator returned the same cell, and the second placement moved the
+  first, so two output devices were never placed (LVS: 22 against 24 nfets). Giving each device
+  its own key in its parameter list gives it its own cell.
+- **Slicer layout slips caught by the checks.** In the first layout the B side's cross-coupled
+  gate line overlapped its drain line on metal 3 and shorted oa to ob (LVS), unused gate contacts
+  of the 0.42 um devices were below the first-metal minimum area (126 places in Magic's flat run,
+  although the script's own hierarchical check showed none), n-well drawn in the top cell to
+  merge device wells had no tap of its own (nwell.4), and second metal painted over a via cut
+  it and lost one source of the tail switch (LVS). A clock riser that ended closer to inp than to
+  inn (0.072 against 0.024 fF) offset the threshold by several mV at ff; the clock now climbs
+  on metal 3 behind a supply shield (0.030 against 0.028 fF). In the second layout swapped
+  source and drain via coverage left the straps off the first metal (LVS: 32 against 25 pfets),
+  and removing the input row's well taps brought back nwell.4.
 - **Hysteresis deck outside its ramp.** The drawn slicer's threshold sits 6 to 7 mV off zero, which
   the fixed +-3 mV ramp of the first deck could not reach. The deck now finds both thresholds with
   a coarse pass of 2 mV a decision and centres the 0.05 mV pass between them, wide enough to

@@ -88,84 +88,124 @@ scan or marker fails is flagged and masked.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists from xschem, estimated wire loads,
-no layout) or, where marked, from the model, as printed by the `blocks`, `lane`, `offset` and
-`logic` benches in the clean-clone CI run of commit cf85c1b (`signoff run
-signoff/autswing.toml`, which ended `SIGNOFF OPEN` with only the flow rows failing, all of them
-on the pending list). The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns
-preamble, on the codes that the logic found on model lane 0 at the same corner; a run of 152
-bits proves no low error rate. A limit marked "plan" is a target of the architecture, and
-"project" a row of `signoff/autswing.toml` beside the specification's.
+The figures below are as printed by the `blocks`, `lane`, `offset` and `logic` benches and by
+`signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 5a8780d (`make test`,
+which ended `SIGNOFF OPEN` on both configurations; `autswing` fails only the flow rows and
+`rx_frontend` only the slicer's hysteresis row, all on the pending list). In that run the lane,
+blocks and offset benches simulate rx_term and rx_preamp extracted from their layouts and every
+other cell, rx_slicer included, as its schematic (xschem netlists with junction areas, and
+estimated wire loads between the cells). Figures marked "model" come from the real-number model.
+The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns preamble, on the codes
+that the logic found on model lane 0 at the same corner; a run of 152 bits proves no low error
+rate. A limit marked "plan" is a target of the architecture, and "project" a row of
+`signoff/autswing.toml` beside the specification's.
+
+### Drawn front end (signoff/rx_frontend.toml, every cell extracted)
+
+| row | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| rx_term differential resistance at the trim code nearest 100 ohm (ohm) | 101.13 (code 4) | 102.22 (code 7) | 97.06 (code 2) | 95 to 105 |
+| rx_preamp -3 dB bandwidth, lower of pad CM 300 and 400 mV (GHz) | 2.10 | 1.74 | 2.55 | 1.5 |
+| rx_preamp gain at pad CM 300 / 400 mV, same deck | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
+| rx_slicer hysteresis, trim at code 32 (mV) | 15.6 | no flip within +-20 mV | 0.15 | 1, listed in pending |
+| rx_slicer input threshold (mV) | -6.1 | | -7.0 | |
+
+### Extracted against schematic
+
+The extracted column is the CI run above. The schematic column of the first four rows is a
+design run of the same decks on the current schematics (`signoff sim signoff/rx_frontend.toml
+BENCH --corner C --schematic`); the rest of the schematic column is the clean-clone CI run of
+commit cf85c1b, before the preamp's load units were shortened from 6.8 to 4.4 um for the drawn
+cell, so those rows compare two designs as well as two netlists. "Lane" rows run rx_term and
+rx_preamp extracted and rx_slicer as its schematic.
+
+| figure | tt extracted / schematic | ss extracted / schematic | ff extracted / schematic |
+|---|---|---|---|
+| termination after trim (ohm) | 101.13 / 101.46 | 102.22 / 102.59 | 97.06 / 97.29 |
+| preamp gain at pad CM 300 mV | 2.32 / 2.30 | 2.01 / 2.00 | 2.53 / 2.50 |
+| preamp bandwidth, both slicers as load (GHz) | 2.10 / 4.11 | 1.74 / 3.46 | 2.55 / 5.04 |
+| slicer hysteresis (mV) | 15.6 / 0.70 | no flip / 0.75 | 0.15 / 0.35 |
+| slicer clock to q, 30 mV pad step (ps), lane slicer schematic | 461 / 459 | 604 / 597 | 362 / 360 |
+| eye at the pads: height (mV) / width (UI), lane | 161.2 / 0.89 against 157.9 / 0.89 | 159.8 / 0.85 against 160.3 / 0.85 | 159.4 / 0.91 against 159.8 / 0.91 |
+| eye at the slicer input: height (mV) / width (UI), lane | 376.4 / 0.89 against 417.7 / 0.89 | 301.7 / 0.84 against 331.8 / 0.85 | 409.9 / 0.91 against 464.6 / 0.92 |
+| PRBS7 bit errors / bits compared, lane | 0 / 152 against 0 / 152 | 0 / 152 against 0 / 152 | 0 / 152 against 0 / 152 |
+| energy per bit (pJ/bit), lane | 3.28 against 3.04 | 2.86 against 2.69 | 3.80 against 3.52 |
+| offset after trim, worst of 30 samples even / odd (mV), at tt only | 2.04 / 2.36 against 1.73 / 2.36 | | |
+
+The preamp's bandwidth halves when drawn: its own drain and rail wiring (about 14 fF a side)
+and the drawn slicers' inputs (about 6 fF each) load its outputs, and the schematic deck carries
+only the 8 fF route between the cells. The slicer's hysteresis fails drawn for the reason given in
+`doc/failures.rst` and `signoff/pending`.
 
 ### Lane (transistors, with the aggressor switching)
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 |
-| eye at the receiver pads: height (mV) / width (UI) | 157.9 / 0.89 | 160.3 / 0.85 | 159.8 / 0.91 | 30 mV and 0.6 UI at ss |
-| eye at the slicer input: height (mV) / width (UI) | 417.7 / 0.89 | 331.8 / 0.85 | 464.6 / 0.92 | |
-| model's eye at the slicer input, same bits and window (mV / UI) | 402.4 / 0.90 | 344.3 / 0.84 | 442.3 / 0.92 | |
-| model against transistors: height / width error (%) | 3.7 / 0.35 | 3.8 / 0.26 | 4.8 / 0.42 | 20 |
-| codes from model lane 0: delay / even trim / odd trim | 34 / 32 / 32 | 11 / 32 / 32 | 58 / 32 / 32 | |
-| slicer decisions from the eye centre (UI) | 0.038 | 0.022 | 0.076 | 0.1 (project) |
-| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.04 | 2.69 | 3.52 | 16 at tt (stretch 10) |
-| of which TX / TX clock buffers / RX / clock lane over 8 | 0.99 / 0.15 / 1.56 / 0.35 | 0.93 / 0.13 / 1.32 / 0.31 | 1.10 / 0.16 / 1.86 / 0.40 | |
+| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.8 / 0.85 | 159.4 / 0.91 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 376.4 / 0.89 | 301.7 / 0.84 | 409.9 / 0.91 | |
+| model's eye at the slicer input, same bits and window (mV / UI) | 366.3 / 0.90 | 307.8 / 0.84 | 394.4 / 0.92 | |
+| model against transistors: height / width error (%) | 2.7 / 0.59 | 2.0 / 0.26 | 3.8 / 0.62 | 20 |
+| codes from model lane 0: delay / even trim / odd trim | 33 / 32 / 32 | 10 / 32 / 32 | 57 / 32 / 32 | |
+| slicer decisions from the eye centre (UI) | 0.048 | 0.046 | 0.070 | 0.1 (project) |
+| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.28 | 2.86 | 3.80 | 16 at tt (stretch 10) |
+| of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.76 / 0.37 | 0.93 / 0.13 / 1.47 / 0.33 | 1.10 / 0.16 / 2.11 / 0.43 | |
 
 The decision instant is the slicer's clock-pin falling edge plus its aperture offset measured
-at the corner (69, 82 and 50 ps).
+at the corner (68, 71 and 50 ps).
 
 ### Training and model
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| training cycles of eight lanes (model) | 8,716 | 8,751 | 8,709 | 20,000 |
-| eye width at 1e-12, estimate (model) | 0.878 | 0.821 | 0.908 | 0.5 (stretch) |
-| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.78 / 0.42 | 0.86 / 0.60 | 0.71 / 0.31 | |
+| training cycles of eight lanes (model) | 8,716 | 8,736 | 8,739 | 20,000 |
+| eye width at 1e-12, estimate (model) | 0.879 | 0.823 | 0.908 | 0.5 (stretch) |
+| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.65 / 0.38 | 0.72 / 0.56 | 0.59 / 0.29 | |
 | one UI in delay codes (per-part register) | 36.7 | 32.4 | 40.7 | |
-| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.9 / -27.4 / -2.4 | -16.9 / -60.5 / -2.6 | -26.7 / -15.7 / -1.8 | |
+| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.8 / -26.8 / -2.3 | -16.7 / -60.2 / -2.7 | -26.7 / -15.0 / -2.0 | |
 
 The logic bench (`logic`, RTL around eight model lanes on the nominal parameters, and the reset
 test in Icarus) ran 18 cases with 0 failures. The logic fault (`tests/faults/logic_wrap_rule.patch`,
-the UI-wrap rule of deskew dropped) was caught by the same bench.
+the UI-wrap rule of deskew dropped) was caught by the same bench, and the layout fault by LVS.
 
 ### Offset over mismatch (transistors, 30 fixed seeds at tt)
 
 | figure | even slicer | odd slicer | limit |
 |---|---|---|---|
-| offset at the pads before trim: sigma / range (mV) | 8.34 / -19.1 to 17.1 | 7.78 / -15.3 to 13.1 | printed |
-| offset at the pads after trim, worst (mV) | 1.73 | 2.36 | 8 |
-| trim codes found | 17 to 45 | 20 to 42 | |
-| samples whose decision changes between the final code and its neighbour | 27 of 30 | 23 of 30 | listed in pending |
-| clock duty error: mean / sigma / worst (ps) | 2.1 / 4.2 / 11.0 | | 50 (project) |
-| clock lane preamp DC offset at the pads, sigma (mV) | 2.92 | | 2 (plan), listed in pending |
+| offset at the pads before trim: sigma / range (mV) | 8.40 / -14.3 to 29.4 | 9.86 / -18.7 to 14.9 | printed |
+| offset at the pads after trim, worst (mV) | 2.04 | 2.36 | 8 |
+| trim codes found | 21 to 52 | 19 to 42 | |
+| samples whose decision changes between the final code and its neighbour | 26 of 30 | 27 of 30 | listed in pending |
+| clock duty error: mean / sigma / worst (ps) | 2.3 / 4.1 / 9.5 | | 50 (project) |
+| clock lane preamp DC offset at the pads, sigma (mV) | 4.24 | | 2 (plan), listed in pending |
 
 ### Blocks (transistors)
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| far-end swing after trim (mV) | 79.1 | 80.1 | 80.2 | 70.4 to 89.6 |
-| far-end common mode (mV) | 349.6 | 344.7 | 361.9 | 300 to 400 |
-| trim codes: termination / DAC | 4 / 14 | 7 / 14 | 2 / 16 | |
-| termination after trim (ohm) | 101.5 | 102.6 | 97.3 | |
+| far-end swing after trim (mV) | 80.7 | 79.8 | 80.0 | 70.4 to 89.6 |
+| far-end common mode (mV) | 349.5 | 344.6 | 361.9 | 300 to 400 |
+| trim codes: termination / DAC | 4 / 15 | 7 / 14 | 2 / 16 | |
+| termination after trim (ohm) | 101.1 | 102.2 | 97.1 | |
 | delay line: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
 | delay line: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
-| CM loop phase margin, DAC code 0 / 31 (degrees) | 102 / 109 | 102 / 113 | 103 / 108 | 60 (plan) |
+| CM loop phase margin, DAC code 0 / 31 (degrees) | 101 / 108 | 102 / 113 | 103 / 108 | 60 (plan) |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | |
 | package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
 | clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | |
-| preamp gain at pad CM 300 / 400 mV | 2.62 / 2.66 | 2.27 / 2.36 | 2.84 / 2.89 | 2 (plan) |
-| preamp bandwidth at pad CM 300 / 400 mV (GHz) | 1.92 / 1.90 | 1.60 / 1.56 | 2.37 / 2.35 | 1.5 at ss (plan) |
-| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 459 | 0 / 597 | 0 / 360 | |
-| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 0 / 0 | 0 / 0 | |
-| slicer hysteresis (mV) | 0.70 | 0.75 | 0.35 | 1 (project) |
-| slicer trim: largest step at the pads (mV) / range (mV) | 1.50 / +45, -43 | 1.76 / +48, -47 | 1.68 / +41, -42 | 2 mV step (plan) |
+| preamp gain at pad CM 300 / 400 mV, schematic slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
+| preamp bandwidth at pad CM 300 / 400 mV, schematic slicers as load (GHz) | 2.80 / 2.78 | 2.38 / 2.32 | 3.43 / 3.40 | |
+| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 461 | 0 / 604 | 0 / 362 | |
+| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 2 / 2 | 0 / 0 | listed in pending |
+| slicer hysteresis, schematic (mV) | 0.70 | 0.75 | 0.35 | |
+| slicer trim: largest step at the pads (mV) / range (mV) | 2.50 / +51, -48 | 2.50 / +58, -52 | 1.75 / +47, -46 | 2 mV step (plan), listed in pending |
 | deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 266 / 210 | 0 / 196 / 278 | 0 / 316 / 166 | 50 ps slack (plan) |
 | deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 199 / 210 | 0 / 127 / 278 | 0 / 266 / 166 | 50 ps slack (plan) |
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
-corners and `doc/cpu_time.rst` the CPU time of each bench.
+corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
 
 ## Notes on the figures
 
@@ -183,30 +223,36 @@ corners and `doc/cpu_time.rst` the CPU time of each bench.
 - The two slicers share the preamp output. The reset of one used to kick the other's input by
   about 4 mV with the sign of its own last decision, and at ff both slicers then held one value
   on a 2 mV input. Half-size PMOS neutralisers from each input-pair drain to the opposite input
-  cancel the kick (`doc/failures.rst`). The wider tail that the neutralisers needed leaves the
-  preamp's bandwidth at ss at 1.56 GHz against 1.5, and the trim at ff has one backward step (the
-  trim bench's monotonic flag is 0 there; 0.75 mV in a design run of `bench/rx_slicer_trim.sp`).
-- The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 3
-  even and 7 odd samples of 30 the decision did not change between the final code and its
+  cancel the kick (`doc/failures.rst`).
+- Drawn, the preamp's load units are 4.4 um long (1.26 kohm) instead of 6.8 um, so that it keeps
+  its bandwidth with its own wiring and the drawn slicers as load. Its gain at ss fell from 2.27
+  to 2.01, and at ss the odd slicer now keeps its last decision on a 2 mV pad step; the largest
+  trim step referred to the pads reads 2.50 mV at tt and ss against the plan's 2 mV. Both are
+  listed in `signoff/pending`.
+- The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 4
+  even and 3 odd samples of 30 the decision did not change between the final code and its
   neighbour, which the logic's check would flag; the offset after trim is within the limit in
   every sample. This stays listed until it is understood.
 - The model's slicer-input eye agrees with the transistors' within 5% because it carries three
   edge shifts of the transmitter measured at the corner; a plain pulse-response sum was 0.07 UI
   too wide (`doc/model.rst`).
-- The clock lane's preamp keeps 2.92 mV sigma of DC offset against the plan's 2 mV. The clock
-  buffer couples its input through capacitors, so the DC offset does not reach the clock, and
-  the duty error is 11 ps at worst against the 50 ps budget.
+- The clock lane's preamp keeps 4.24 mV sigma of DC offset against the plan's 2 mV (2.92 mV
+  before its load units were shortened). The clock buffer couples its input through capacitors,
+  so the DC offset does not reach the clock, and the duty error is 9.5 ps at worst against the
+  50 ps budget.
 - At the crossed corners (`doc/sweeps.rst`) the slicer's hysteresis at ss, -40 C, 1.71 V is
   about 12 mV and the deserialiser's 250 MHz clock stops there; these and the plan targets missed
-  at other crossings are listed in `signoff/pending`.
+  at other crossings are listed in `signoff/pending`. The crossings were run before the front end
+  was drawn and have not been repeated since.
 
 ## Sign-off
 
 The project needs the `signoff` command (installed on the design machines); it runs the benches
 at the typical, slow and fast corners and holds every figure to the locked limits in
-`signoff/autswing.limits.toml` and the project's rows in `signoff/autswing.toml`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. Today's run ends `SIGNOFF OPEN`: everything
-that fails is on the pending list.
+`signoff/autswing.limits.toml` and the project's rows in `signoff/autswing.toml`, and the drawn
+cells to DRC, LVS and `signoff/rx_frontend.limits.toml` through `signoff/rx_frontend.toml`. Only
+a run whose last line is `SIGNOFF PASS` is signed off. Today both runs end `SIGNOFF OPEN`:
+everything that fails is on the pending list.
 
 ## Set-up
 
