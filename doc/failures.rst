@@ -253,13 +253,14 @@ Drawn front end
   put twice the schematic's drain area on oa. The doubled schematic itself shows 2.0 mV at ss.
   Two faults outside the wiring were found. The trim gates vtrima and vtrimb hang on a ladder of
   tens of kohm with a small gate capacitor, so the kick from pa and pb through the trim pair is
-  still there at the next decision; 10 pF on each (a diagnostic, not a design) took the doubled
-  schematic at ss from 2.0 to 0.2 mV, while on the first drawn slicer the same 10 pF and the
-  neutraliser area below took tt only from 15.6 to 12.6 mV, so there the wiring dominates. And Magic's extraction gives a device whose drain and
-  source are one net (the neutralisers) the whole diffusion of that net as its source area
-  (4.58 um2 on one finger), which adds junction capacitance on pa and pb. Neither is mended. The
-  second layout and its resized schematic were not committed; the figures are from ``signoff sim``
-  runs on them, and the lane keeps the first slicer's schematic.
+  still there at the next decision. And the extraction gives a device whose drain and source are
+  one net (the neutralisers) the whole diffusion of that net as its source area (4.58 um2 on one
+  finger), which adds junction capacitance on pa and pb. As diagnostics, not designs, 10 pF on
+  each trim gate took the doubled schematic at ss from 2.0 to 0.2 mV, while on the first drawn
+  slicer the same 10 pF and the neutraliser area set back to the schematic's took tt only from
+  15.6 to 12.6 mV, so there the wiring dominates. Neither fault is mended. The second layout and
+  its resized schematic were not committed; the figures are from ``signoff sim`` runs on them,
+  and the lane keeps the first slicer's schematic.
 - **Generator cells shared by equal devices.** In the second slicer layout two devices had the
   same parameters, the generator returned the same cell, and the second placement moved the
   first, so two output devices were never placed (LVS: 22 against 24 nfets). Giving each device
