@@ -56,7 +56,7 @@ cwire_qb qb 0 10f
 
 .control
 set num_threads=1
-save v(q) v(ck) i(vslicer)
+save v(q) v(ck) i(vslicer) v(srcp) v(srcn)
 let failures = 0
 set pass = coarse
 set fine_span = "$&fine_span"
@@ -91,6 +91,28 @@ while npass < 2
   let centre = 0
   if npass = 1
     let centre = $centre
+  end
+
+  * RAMP AS DRIVEN
+  * The source difference must sit at centre - span and centre + span at the ramp's ends, or the
+  * pass did not take its parameters.
+  let pbottom = 0
+  let nbottom = 0
+  let ptop = 0
+  let ntop = 0
+  meas tran pbottom find v(srcp) at=$&tstart > /dev/null
+  meas tran nbottom find v(srcn) at=$&tstart > /dev/null
+  meas tran ptop find v(srcp) at=$tdown > /dev/null
+  meas tran ntop find v(srcn) at=$tdown > /dev/null
+  let vbottom = pbottom - nbottom
+  let vtop = ptop - ntop
+  if abs(vbottom - (centre - span)) > 0.01 * span
+    echo "error: the $pass ramp starts at $&vbottom V, not at centre - span"
+    let failures = failures + 1
+  end
+  if abs(vtop - (centre + span)) > 0.01 * span
+    echo "error: the $pass ramp ends at $&vtop V, not at centre + span"
+    let failures = failures + 1
   end
 
   * FIRM DECISIONS AT BOTH ENDS
@@ -166,7 +188,7 @@ while npass < 2
       set fine_span = "$&fine_span"
       set fine_decisions = "$&fine_decisions"
     end
-    let coarse_hysteresis_mv = 1000 * abs(vrise - vfall)
+    let coarse_hysteresis_mv = floor(1e6 * abs(vrise - vfall) + 0.5) / 1000
     set coarse_hysteresis_mv = "$&coarse_hysteresis_mv"
   end
   set pass = fine

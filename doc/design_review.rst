@@ -225,7 +225,8 @@ changed the plan's front end in the same way as the findings above.
      - preamp bandwidth row
      - The benches carry the lane level's 8 fF route alone. The preamp's load and replica units
        are 4.4 um instead of 6.8 um (1.26 kohm), and the replica loop raises the tail current to
-       about 0.72 mA at tt. The drawn preamp gives 1.74 GHz at ss with a gain of 2.01.
+       about 0.72 mA at tt. The drawn preamp gives 1.74 GHz at ss with a gain of 2.01 (clean-clone
+       CI run of commit 5a8780d, every front-end cell extracted).
      - ``preamp.bandwidth_ghz`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
    * - 20
      - The slicer's schematic carried no wiring. Drawn, its internal nodes carry 5.5 to 8 fF, a

@@ -237,7 +237,8 @@ Drawn front end
   14 fF a side and each drawn slicer input adds about 6 fF. The load and replica units were
   shortened from 6.8 to 5.2 um and then to 4.4 um (1.8 to 1.26 kohm), and the replica loop raises
   the tail current to keep the output CM at 0.45 V. With every cell drawn the preamp now gives
-  1.74 GHz at ss with a gain of 2.01 (``signoff run signoff/rx_frontend.toml`` in design runs).
+  1.74 GHz at ss with a gain of 2.01 (``signoff run signoff/rx_frontend.toml`` in the
+  clean-clone CI run of commit 5a8780d).
 - **Drawn slicer holds its last decision.** The slicer's schematic carried no wiring, and the
   drawn cell has 5.5 to 8 fF on pa, pb, oa, ob and the latch nodes. The StrongARM's outputs then
   rise only after the input pair has stopped integrating, and a small input resolves after the
