@@ -90,7 +90,8 @@ scan or marker fails is flagged and masked.
 
 The figures below are as printed by the `blocks`, `lane`, `offset` and `logic` benches and by
 `signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 5a8780d (`make test`,
-which ended `SIGNOFF OPEN` on both configurations; `autswing` fails only the flow rows and
+which ended `SIGNOFF OPEN` on both configurations, as did the run of commit 53b5651 with the
+same figures; `autswing` fails only the flow rows and
 `rx_frontend` only the slicer's hysteresis row, all on the pending list). In that run the lane,
 blocks and offset benches simulate rx_term and rx_preamp extracted from their layouts and every
 other cell, rx_slicer included, as its schematic (xschem netlists with junction areas, and
