@@ -410,28 +410,43 @@ def block_figures(ctx, codes):
     return figures
 
 
+def trims(ctx):
+    """Termination and swing trims."""
+    term_code, term_ohm = trim_termination(ctx)
+    dac_code, swing, cm, near_cm = trim_swing(ctx, term_code)
+    figures = {"term_code": term_code, "term_ohm": term_ohm, "dac_code": dac_code, "swing_mv": swing,
+               "common_mode_mv": cm, "near_common_mode_mv": near_cm}
+    return figures, Codes(term_code, dac_code, 0)
+
+
+def delay_figures(delays):
+    largest, smallest, span = measure.delay_steps(delays)
+    return {"delay_step_max_ps": largest * 1e12, "delay_step_min_ps": smallest * 1e12,
+            "delay_range_ps": span * 1e12, "delay_codes_per_ui": UI / (span / (len(delays) - 1))}
+
+
 def trims_and_delay(ctx):
     """Both trims, with the delay line's deck running beside them."""
-    figures = {}
     with ThreadPoolExecutor(max_workers=1) as pool:
         delay_run = pool.submit(delay_line, ctx) if WORKERS > 1 else None
-        term_code, term_ohm = trim_termination(ctx)
-        dac_code, swing, cm, near_cm = trim_swing(ctx, term_code)
+        figures, codes = trims(ctx)
         delays = delay_run.result() if delay_run else delay_line(ctx)
-    figures["term_code"] = term_code
-    figures["term_ohm"] = term_ohm
+    figures.update(delay_figures(delays))
+    return figures, codes, delays
 
-    figures["dac_code"] = dac_code
-    figures["swing_mv"] = swing
-    figures["common_mode_mv"] = cm
-    figures["near_common_mode_mv"] = near_cm
 
-    largest, smallest, span = measure.delay_steps(delays)
-    figures["delay_step_max_ps"] = largest * 1e12
-    figures["delay_step_min_ps"] = smallest * 1e12
-    figures["delay_range_ps"] = span * 1e12
-    figures["delay_codes_per_ui"] = UI / (span / (len(delays) - 1))
-    return figures, Codes(term_code, dac_code, 0), delays
+def trims_delay_and_parameters(ctx):
+    """Both trims, then the model parameters with the delay line's deck beside them; only the
+    clock path's parameters wait for the delay line."""
+    from . import model_params
+
+    figures, codes = trims(ctx)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        delay_run = pool.submit(delay_line, ctx)
+        figures.update(model_params.measure_all(ctx, codes, delay_run.result))
+        delays = delay_run.result()
+    figures.update(delay_figures(delays))
+    return figures, codes, delays
 
 
 def cpu_seconds():
@@ -451,8 +466,7 @@ def main(argv=None):
 
     model_dir = ctx.folder / "model"
     try:
-        figures, codes, delays = trims_and_delay(ctx)
-        figures.update(model_params.measure_all(ctx, codes, delays))
+        figures, codes, delays = trims_delay_and_parameters(ctx)
         if args.mode == "blocks":
             figures.update(block_figures(ctx, codes))
             figures["slicer_hysteresis_mv"] = figures["model_hysteresis_mv"]

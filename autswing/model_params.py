@@ -484,20 +484,27 @@ def run_side_by_side(jobs, workers):
     return found
 
 
-def measure_all(ctx, codes, delays, workers=None):
+def measure_all(ctx, codes, delay_table, workers=None):
     """Measure every model parameter at the context's corner, write them to ctx.folder / model and
-    return the figures to print."""
+    return the figures to print. DELAY_TABLE returns the delay line's 64 delays, and may wait for
+    them."""
     workers = workers or getattr(bench, "WORKERS", 1)
-    if len(delays) != 64:
-        raise ModelError(f"the delay line has {len(delays)} codes, not 64")
+
+    def line_delays():
+        delays = delay_table()
+        if len(delays) != 64:
+            raise ModelError(f"the delay line has {len(delays)} codes, not 64")
+        return delays
+
     found = run_side_by_side({
         "pulse": lambda: pulse_responses(ctx, codes),
-        "clock": lambda: clock_paths(ctx, codes, delays[0]),
         "hysteresis": lambda: hysteresis(ctx),
         "rise": lambda: aperture(ctx, codes, 1),
         "fall": lambda: aperture(ctx, codes, -1),
         "trim": lambda: trim_step(ctx),
         "preamp": lambda: preamp(ctx, codes),
+        # Last, because it waits for the delay line.
+        "clock": lambda: clock_paths(ctx, codes, line_delays()[0]),
     }, workers)
     pulse, pulse_each, xtalk, idle, timing = found["pulse"]
     peak, peak_time, span = check_pulse(pulse, "pulse")
@@ -507,6 +514,7 @@ def measure_all(ctx, codes, delays, workers=None):
     paths = found["clock"]
     trim_input, trim_pads = found["trim"]
 
+    delays = line_delays()
     relative = [delay - delays[0] for delay in delays]
     _, _, delay_span = measure.delay_steps(delays)
     parameters = {

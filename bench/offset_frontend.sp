@@ -7,6 +7,11 @@ rx front end offset over mismatch: trim search and trip points of both slicers
 .param trimmed_span=0.02
 .param trimmed_halvings=7
 
+* Newton stalls on the preamp's bias loop in some mismatch samples, and the fall-back to gmin
+* stepping then took 40% of the run time. The operating point starts from the loop's values.
+.nodeset v(xpre.pbias)=0.58 v(outp)=0.44 v(outn)=0.44
+.option klu
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vclk vclk 0 {vdd}
@@ -40,9 +45,9 @@ cwire_outp outp 0 8f
 cwire_outn outn 0 8f
 
 * SLICER CLOCKS
-* The even slicer decides at the falling edge of ckb (near k + 0.15 ns), the odd one at the
-* falling edge of cka (near k + 0.65 ns).
-vck cksrc 0 pulse(0 {vdd} 0.1n 30p 30p 470p 1n)
+* The even slicer decides at the falling edge of ckb (near k + 0.05 ns), the odd one at the
+* falling edge of cka (near k + 0.55 ns).
+vck cksrc 0 pulse(0 {vdd} 0 30p 30p 470p 1n)
 rck cksrc ckin 50
 xphase ckin 0 cka ckb vclk 0 tx_splitter
 cwire_cka cka 0 12f
@@ -102,22 +107,38 @@ set ratio = "$&ratio"
 * SEARCH PLAN
 * Steps 0 to 5 are the successive approximation of both trims at zero input. Step 6 decides at
 * the final codes, step 7 at the neighbour on the side where the decision should change (the
-* code above after a zero, below after a one). Then come four bisections of the pad difference:
-* even and odd at code 32, even and odd at the codes found. The state is kept in shell variables
-* because every analysis starts a new plot.
+* code above after a zero, below after a one). From step 8 on, the pad difference is bisected
+* for both slicers side by side, first at code 32 (searches 0 and 1), then at the codes found
+* (searches 2 and 3). Each step is a run from its own operating point, so one run gives both
+* slicers' decisions at its input: a run serves both searches while their next inputs agree,
+* and steps 0 and 6 are the first halving of each search. A slicer run on for longer than a
+* step decides differently, because its trim voltages settle for about 10 ns after the clock
+* starts. The state is kept in shell variables because every analysis starts a new plot.
 set code_even = 0
 set code_odd = 0
 set final_even = -1
 set final_odd = -1
 set next_even = -1
 set next_odd = -1
-set lower = -$span
-set upper = $span
 set unmeasured = 0
 set trip0 = 0
 set trip1 = 0
 set trip2 = 0
 set trip3 = 0
+set pair = 0
+set finished = 0
+set count = $halvings
+set edge = $span
+set lower_even = -$span
+set upper_even = $span
+set lower_odd = -$span
+set upper_odd = $span
+set halved_even = 0
+set halved_odd = 0
+set lower_even_trimmed = -$trimmed_span
+set upper_even_trimmed = $trimmed_span
+set lower_odd_trimmed = -$trimmed_span
+set upper_odd_trimmed = $trimmed_span
 let steps = 8 + 2 * $halvings + 2 * $trimmed_halvings
 set steps = "$&steps"
 set step = 0
@@ -127,15 +148,13 @@ while step < $steps
   let step = $step
   let code_even = $code_even
   let code_odd = $code_odd
-  let halvings = $halvings
-  let trimmed_halvings = $trimmed_halvings
 
   * CODES AND PAD DIFFERENCE FOR THIS STEP
   let x = 0
   let run_even = code_even
   let run_odd = code_odd
-  let search = -1
-  let last = -1
+  let serves_even = 1
+  let serves_odd = 1
   if step < 6
     let weight = 2 ^ (5 - step)
     let run_even = code_even + weight
@@ -152,80 +171,71 @@ while step < $steps
     end
   end
   if step >= 8
-    let x = ($lower + $upper) / 2
-    let search = floor((step - 8) / halvings)
-    let last = 7 + (search + 1) * halvings
-    if step >= 8 + 2 * halvings
-      let search = 2 + floor((step - 8 - 2 * halvings) / trimmed_halvings)
-      let last = 7 + 2 * halvings + (search - 1) * trimmed_halvings
-    end
-    if search < 2
+    if $pair = 0
       let run_even = 32
       let run_odd = 32
     end
+    let middle_even = ($lower_even + $upper_even) / 2
+    let middle_odd = ($lower_odd + $upper_odd) / 2
+    let serves_even = 0
+    let serves_odd = 0
+    if $halved_even < $count
+      let serves_even = 1
+      let x = middle_even
+    end
+    if $halved_odd < $count
+      if serves_even = 0
+        let serves_odd = 1
+        let x = middle_odd
+      end
+      if abs(middle_odd - x) < 1e-9
+        let serves_odd = 1
+      end
+    end
   end
   set x = "$&x"
-  set search = "$&search"
-  set last = "$&last"
+  set serves_even = "$&serves_even"
+  set serves_odd = "$&serves_odd"
   set run_even = "$&run_even"
   set run_odd = "$&run_odd"
   alter vx dc = $&x
-  let remaining = run_even
+  let remaining_even = run_even
   let remaining_odd = run_odd
   let weight = 32
-  let level = $vsup * floor(remaining / weight)
-  alter vte5 dc = $&level
-  let level = $vsup * floor(remaining_odd / weight)
-  alter vto5 dc = $&level
-  let remaining = remaining - weight * floor(remaining / weight)
-  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
-  let weight = 16
-  let level = $vsup * floor(remaining / weight)
-  alter vte4 dc = $&level
-  let level = $vsup * floor(remaining_odd / weight)
-  alter vto4 dc = $&level
-  let remaining = remaining - weight * floor(remaining / weight)
-  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
-  let weight = 8
-  let level = $vsup * floor(remaining / weight)
-  alter vte3 dc = $&level
-  let level = $vsup * floor(remaining_odd / weight)
-  alter vto3 dc = $&level
-  let remaining = remaining - weight * floor(remaining / weight)
-  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
-  let weight = 4
-  let level = $vsup * floor(remaining / weight)
-  alter vte2 dc = $&level
-  let level = $vsup * floor(remaining_odd / weight)
-  alter vto2 dc = $&level
-  let remaining = remaining - weight * floor(remaining / weight)
-  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
-  let weight = 2
-  let level = $vsup * floor(remaining / weight)
-  alter vte1 dc = $&level
-  let level = $vsup * floor(remaining_odd / weight)
-  alter vto1 dc = $&level
-  let remaining = remaining - weight * floor(remaining / weight)
-  let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
-  let level = $vsup * remaining
-  alter vte0 dc = $&level
-  let level = $vsup * remaining_odd
-  alter vto0 dc = $&level
+  let bit = 5
+  while bit >= 0
+    set bit = "$&bit"
+    let level = $vsup * floor(remaining_even / weight)
+    alter vte$bit dc = $&level
+    let level = $vsup * floor(remaining_odd / weight)
+    alter vto$bit dc = $&level
+    let remaining_even = remaining_even - weight * floor(remaining_even / weight)
+    let remaining_odd = remaining_odd - weight * floor(remaining_odd / weight)
+    let weight = weight / 2
+    let bit = bit - 1
+  end
 
   * SECOND DECISION OF EACH SLICER
   * The first decision after the operating point is discarded: the latch starts from the
-  * operating point's state, not from a decision.
-  tran 20p 2.6n
+  * operating point's state, not from a decision. A run for the even slicer alone ends after
+  * its decision.
+  if $serves_odd = 1
+    tran 20p 2.46n
+  else
+    tran 20p 1.96n
+  end
   let q_even = -1
   let q_odd = -1
-  meas tran q_even find v(qe) at=2.05n
-  meas tran q_odd find v(qo) at=2.55n
+  meas tran q_even find v(qe) at=1.95n
   let unmeasured = $unmeasured
   if q_even < -0.1
     let unmeasured = unmeasured + 1
   end
-  if q_odd < -0.1
-    let unmeasured = unmeasured + 1
+  if $serves_odd = 1
+    meas tran q_odd find v(qo) at=2.45n
+    if q_odd < -0.1
+      let unmeasured = unmeasured + 1
+    end
   end
   let one_even = 0
   let one_odd = 0
@@ -236,10 +246,9 @@ while step < $steps
     let one_odd = 1
   end
 
-  * UPDATE
+  * TRIMS
   * A larger code gives more ones, so a trial bit stays while the decision is still zero.
   let step = $step
-  let search = $search
   if step < 6
     if one_even = 0
       set code_even = $run_even
@@ -251,42 +260,88 @@ while step < $steps
   if step = 6
     set final_even = "$&one_even"
     set final_odd = "$&one_odd"
+    if one_even = 1
+      set upper_even_trimmed = 0
+    else
+      set lower_even_trimmed = 0
+    end
+    if one_odd = 1
+      set upper_odd_trimmed = 0
+    else
+      set lower_odd_trimmed = 0
+    end
   end
   if step = 7
     set next_even = "$&one_even"
     set next_odd = "$&one_odd"
   end
-  if step >= 8
-    let one = one_even
-    if search = 1
-      let one = one_odd
+
+  * HALVINGS
+  if step >= 1
+    if step < 8
+      set serves_even = 0
+      set serves_odd = 0
     end
-    if search = 3
-      let one = one_odd
-    end
-    if one = 1
-      set upper = $x
+  end
+  if $serves_even = 1
+    if one_even = 1
+      set upper_even = $x
     else
-      set lower = $x
+      set lower_even = $x
     end
-    if step = $last
-      let found = ($lower + $upper) / 2
-      set trip$search = "$&found"
-      let edge = $span
-      if search >= 2
-        let edge = $trimmed_span
-      end
-      if abs(found) > 0.99 * edge
-        echo "trip point of search $search at the edge of its span"
-        let unmeasured = unmeasured + 1
-      end
-      let edge = $span
-      if search >= 1
-        let edge = $trimmed_span
-      end
-      set lower = -$&edge
-      set upper = $&edge
+    let halved = $halved_even + 1
+    set halved_even = "$&halved"
+  end
+  if $serves_odd = 1
+    if one_odd = 1
+      set upper_odd = $x
+    else
+      set lower_odd = $x
     end
+    let halved = $halved_odd + 1
+    set halved_odd = "$&halved"
+  end
+
+  * TRIP POINTS
+  * A pair ends when both its searches have made all their halvings. The pair at the codes
+  * found then goes on from step 6's halving.
+  let ended = 0
+  if $halved_even = $count
+    if $halved_odd = $count
+      let ended = 1
+    end
+  end
+  if ended = 1
+    let found = ($lower_even + $upper_even) / 2
+    let search = 2 * $pair
+    set search = "$&search"
+    set trip$search = "$&found"
+    if abs(found) > 0.99 * $edge
+      echo "trip point of search $search at the edge of its span"
+      let unmeasured = unmeasured + 1
+    end
+    let found = ($lower_odd + $upper_odd) / 2
+    let search = 2 * $pair + 1
+    set search = "$&search"
+    set trip$search = "$&found"
+    if abs(found) > 0.99 * $edge
+      echo "trip point of search $search at the edge of its span"
+      let unmeasured = unmeasured + 1
+    end
+    set unmeasured = "$&unmeasured"
+    if $pair = 1
+      set finished = 1
+      break
+    end
+    set pair = 1
+    set count = $trimmed_halvings
+    set edge = $trimmed_span
+    set lower_even = $lower_even_trimmed
+    set upper_even = $upper_even_trimmed
+    set lower_odd = $lower_odd_trimmed
+    set upper_odd = $upper_odd_trimmed
+    set halved_even = 1
+    set halved_odd = 1
   end
   set unmeasured = "$&unmeasured"
   let step = step + 1
@@ -294,6 +349,10 @@ while step < $steps
 end
 
 * FIGURES
+if $finished = 0
+  echo "offset_frontend: the searches did not end within $steps steps"
+  set unmeasured = 1
+end
 if $unmeasured > 0
   echo "offset_frontend: $unmeasured searches failed, no figures"
   quit 1

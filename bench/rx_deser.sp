@@ -4,16 +4,20 @@ deserialiser behind both slicers, PRBS7 at 2 Gb/s
 .param trim_code=32
 .param tstop=76n
 .param tcheck=10n
-.param inhigh={0.5+amp/2}
 .param inlow={0.5-amp/2}
+
+* KLU factors this matrix in a quarter of Sparse's time.
+.option klu
 
 * SUPPLY
 vdd vdd 0 {vdd}
 vdeser vdd vdd_deser 0
 
 * CLOCKS
-vck cksource 0 pulse(0 {vdd} 235p 30p 30p 470p 1n)
-vckb ckbsource 0 pulse({vdd} 0 235p 30p 30p 470p 1n)
+* Clocks and data are behavioural sources of time behind the same 50 ohm. A PULSE or PWL source
+* cuts the next step to a tenth at each corner of its edges, which cost a fifth of the run's steps.
+bck cksource 0 v={vdd}*pwl(time - 1n*floor(time/1n), 0, 0, 235p, 0, 265p, 1, 735p, 1, 765p, 0, 1n, 0)
+bckb ckbsource 0 v={vdd}*pwl(time - 1n*floor(time/1n), 0, 1, 235p, 1, 265p, 0, 735p, 0, 765p, 1, 1n, 1)
 rck cksource ck 50
 rckb ckbsource ckb 50
 cwire_ck ck 0 15f
@@ -25,57 +29,46 @@ rrst rstsource rst 50
 
 * DATA
 * Bit n is sampled at 0.25 + 0.5n ns, so the even slicer takes the even bits.
-vinp inpsource 0 pwl(
-+ 0 {inhigh} 3.475n {inhigh} 3.525n {inlow} 6.475n {inlow} 6.525n {inhigh} 6.975n {inhigh}
-+ 7.025n {inlow} 9.475n {inlow} 9.525n {inhigh} 10.475n {inhigh} 10.525n {inlow} 12.475n {inlow}
-+ 12.525n {inhigh} 12.975n {inhigh} 13.025n {inlow} 13.475n {inlow} 13.525n {inhigh} 13.975n {inhigh}
-+ 14.025n {inlow} 15.475n {inlow} 15.525n {inhigh} 17.475n {inhigh} 17.525n {inlow} 18.475n {inlow}
-+ 18.525n {inhigh} 18.975n {inhigh} 19.025n {inlow} 20.475n {inlow} 20.525n {inhigh} 20.975n {inhigh}
-+ 21.025n {inlow} 21.475n {inlow} 21.525n {inhigh} 22.475n {inhigh} 22.525n {inlow} 23.475n {inlow}
-+ 23.525n {inhigh} 24.975n {inhigh} 25.025n {inlow} 25.475n {inlow} 25.525n {inhigh} 25.975n {inhigh}
-+ 26.025n {inlow} 26.475n {inlow} 26.525n {inhigh} 26.975n {inhigh} 27.025n {inlow} 27.975n {inlow}
-+ 28.025n {inhigh} 30.475n {inhigh} 30.525n {inlow} 30.975n {inlow} 31.025n {inhigh} 31.475n {inhigh}
-+ 31.525n {inlow} 33.475n {inlow} 33.525n {inhigh} 34.975n {inhigh} 35.025n {inlow} 36.475n {inlow}
-+ 36.525n {inhigh} 36.975n {inhigh} 37.025n {inlow} 37.975n {inlow} 38.025n {inhigh} 38.475n {inhigh}
-+ 38.525n {inlow} 39.475n {inlow} 39.525n {inhigh} 40.475n {inhigh} 40.525n {inlow} 40.975n {inlow}
-+ 41.025n {inhigh} 41.975n {inhigh} 42.025n {inlow} 42.475n {inlow} 42.525n {inhigh} 42.975n {inhigh}
-+ 43.025n {inlow} 43.475n {inlow} 43.525n {inhigh} 44.475n {inhigh} 44.525n {inlow} 44.975n {inlow}
-+ 45.025n {inhigh} 46.975n {inhigh} 47.025n {inlow} 47.475n {inlow} 47.525n {inhigh} 48.475n {inhigh}
-+ 48.525n {inlow} 49.975n {inlow} 50.025n {inhigh} 50.975n {inhigh} 51.025n {inlow} 51.475n {inlow}
-+ 51.525n {inhigh} 51.975n {inhigh} 52.025n {inlow} 52.975n {inlow} 53.025n {inhigh} 53.475n {inhigh}
-+ 53.525n {inlow} 53.975n {inlow} 54.025n {inhigh} 55.475n {inhigh} 55.525n {inlow} 55.975n {inlow}
-+ 56.025n {inhigh} 57.475n {inhigh} 57.525n {inlow} 58.475n {inlow} 58.525n {inhigh} 59.475n {inhigh}
-+ 59.525n {inlow} 60.475n {inlow} 60.525n {inhigh} 60.975n {inhigh} 61.025n {inlow} 61.475n {inlow}
-+ 61.525n {inhigh} 61.975n {inhigh} 62.025n {inlow} 62.475n {inlow} 62.525n {inhigh} 62.975n {inhigh}
-+ 63.025n {inlow} 63.475n {inlow} 63.525n {inhigh} 66.975n {inhigh} 67.025n {inlow} 69.975n {inlow}
-+ 70.025n {inhigh} 70.475n {inhigh} 70.525n {inlow} 72.975n {inlow} 73.025n {inhigh} 73.975n {inhigh}
-+ 74.025n {inlow}
+* pwl() goes on along its last segment, so each input holds its last level to 1 s.
+binp inpsource 0 v={inlow} + {amp}*pwl(time,
++ 0, 1, 3.475n, 1, 3.525n, 0, 6.475n, 0, 6.525n, 1, 6.975n, 1, 7.025n, 0, 9.475n, 0,
++ 9.525n, 1, 10.475n, 1, 10.525n, 0, 12.475n, 0, 12.525n, 1, 12.975n, 1, 13.025n, 0, 13.475n, 0,
++ 13.525n, 1, 13.975n, 1, 14.025n, 0, 15.475n, 0, 15.525n, 1, 17.475n, 1, 17.525n, 0, 18.475n, 0,
++ 18.525n, 1, 18.975n, 1, 19.025n, 0, 20.475n, 0, 20.525n, 1, 20.975n, 1, 21.025n, 0, 21.475n, 0,
++ 21.525n, 1, 22.475n, 1, 22.525n, 0, 23.475n, 0, 23.525n, 1, 24.975n, 1, 25.025n, 0, 25.475n, 0,
++ 25.525n, 1, 25.975n, 1, 26.025n, 0, 26.475n, 0, 26.525n, 1, 26.975n, 1, 27.025n, 0, 27.975n, 0,
++ 28.025n, 1, 30.475n, 1, 30.525n, 0, 30.975n, 0, 31.025n, 1, 31.475n, 1, 31.525n, 0, 33.475n, 0,
++ 33.525n, 1, 34.975n, 1, 35.025n, 0, 36.475n, 0, 36.525n, 1, 36.975n, 1, 37.025n, 0, 37.975n, 0,
++ 38.025n, 1, 38.475n, 1, 38.525n, 0, 39.475n, 0, 39.525n, 1, 40.475n, 1, 40.525n, 0, 40.975n, 0,
++ 41.025n, 1, 41.975n, 1, 42.025n, 0, 42.475n, 0, 42.525n, 1, 42.975n, 1, 43.025n, 0, 43.475n, 0,
++ 43.525n, 1, 44.475n, 1, 44.525n, 0, 44.975n, 0, 45.025n, 1, 46.975n, 1, 47.025n, 0, 47.475n, 0,
++ 47.525n, 1, 48.475n, 1, 48.525n, 0, 49.975n, 0, 50.025n, 1, 50.975n, 1, 51.025n, 0, 51.475n, 0,
++ 51.525n, 1, 51.975n, 1, 52.025n, 0, 52.975n, 0, 53.025n, 1, 53.475n, 1, 53.525n, 0, 53.975n, 0,
++ 54.025n, 1, 55.475n, 1, 55.525n, 0, 55.975n, 0, 56.025n, 1, 57.475n, 1, 57.525n, 0, 58.475n, 0,
++ 58.525n, 1, 59.475n, 1, 59.525n, 0, 60.475n, 0, 60.525n, 1, 60.975n, 1, 61.025n, 0, 61.475n, 0,
++ 61.525n, 1, 61.975n, 1, 62.025n, 0, 62.475n, 0, 62.525n, 1, 62.975n, 1, 63.025n, 0, 63.475n, 0,
++ 63.525n, 1, 66.975n, 1, 67.025n, 0, 69.975n, 0, 70.025n, 1, 70.475n, 1, 70.525n, 0, 72.975n, 0,
++ 73.025n, 1, 73.975n, 1, 74.025n, 0, 1, 0
 + )
-vinn innsource 0 pwl(
-+ 0 {inlow} 3.475n {inlow} 3.525n {inhigh} 6.475n {inhigh} 6.525n {inlow} 6.975n {inlow}
-+ 7.025n {inhigh} 9.475n {inhigh} 9.525n {inlow} 10.475n {inlow} 10.525n {inhigh} 12.475n {inhigh}
-+ 12.525n {inlow} 12.975n {inlow} 13.025n {inhigh} 13.475n {inhigh} 13.525n {inlow} 13.975n {inlow}
-+ 14.025n {inhigh} 15.475n {inhigh} 15.525n {inlow} 17.475n {inlow} 17.525n {inhigh} 18.475n {inhigh}
-+ 18.525n {inlow} 18.975n {inlow} 19.025n {inhigh} 20.475n {inhigh} 20.525n {inlow} 20.975n {inlow}
-+ 21.025n {inhigh} 21.475n {inhigh} 21.525n {inlow} 22.475n {inlow} 22.525n {inhigh} 23.475n {inhigh}
-+ 23.525n {inlow} 24.975n {inlow} 25.025n {inhigh} 25.475n {inhigh} 25.525n {inlow} 25.975n {inlow}
-+ 26.025n {inhigh} 26.475n {inhigh} 26.525n {inlow} 26.975n {inlow} 27.025n {inhigh} 27.975n {inhigh}
-+ 28.025n {inlow} 30.475n {inlow} 30.525n {inhigh} 30.975n {inhigh} 31.025n {inlow} 31.475n {inlow}
-+ 31.525n {inhigh} 33.475n {inhigh} 33.525n {inlow} 34.975n {inlow} 35.025n {inhigh} 36.475n {inhigh}
-+ 36.525n {inlow} 36.975n {inlow} 37.025n {inhigh} 37.975n {inhigh} 38.025n {inlow} 38.475n {inlow}
-+ 38.525n {inhigh} 39.475n {inhigh} 39.525n {inlow} 40.475n {inlow} 40.525n {inhigh} 40.975n {inhigh}
-+ 41.025n {inlow} 41.975n {inlow} 42.025n {inhigh} 42.475n {inhigh} 42.525n {inlow} 42.975n {inlow}
-+ 43.025n {inhigh} 43.475n {inhigh} 43.525n {inlow} 44.475n {inlow} 44.525n {inhigh} 44.975n {inhigh}
-+ 45.025n {inlow} 46.975n {inlow} 47.025n {inhigh} 47.475n {inhigh} 47.525n {inlow} 48.475n {inlow}
-+ 48.525n {inhigh} 49.975n {inhigh} 50.025n {inlow} 50.975n {inlow} 51.025n {inhigh} 51.475n {inhigh}
-+ 51.525n {inlow} 51.975n {inlow} 52.025n {inhigh} 52.975n {inhigh} 53.025n {inlow} 53.475n {inlow}
-+ 53.525n {inhigh} 53.975n {inhigh} 54.025n {inlow} 55.475n {inlow} 55.525n {inhigh} 55.975n {inhigh}
-+ 56.025n {inlow} 57.475n {inlow} 57.525n {inhigh} 58.475n {inhigh} 58.525n {inlow} 59.475n {inlow}
-+ 59.525n {inhigh} 60.475n {inhigh} 60.525n {inlow} 60.975n {inlow} 61.025n {inhigh} 61.475n {inhigh}
-+ 61.525n {inlow} 61.975n {inlow} 62.025n {inhigh} 62.475n {inhigh} 62.525n {inlow} 62.975n {inlow}
-+ 63.025n {inhigh} 63.475n {inhigh} 63.525n {inlow} 66.975n {inlow} 67.025n {inhigh} 69.975n {inhigh}
-+ 70.025n {inlow} 70.475n {inlow} 70.525n {inhigh} 72.975n {inhigh} 73.025n {inlow} 73.975n {inlow}
-+ 74.025n {inhigh}
+binn innsource 0 v={inlow} + {amp}*pwl(time,
++ 0, 0, 3.475n, 0, 3.525n, 1, 6.475n, 1, 6.525n, 0, 6.975n, 0, 7.025n, 1, 9.475n, 1,
++ 9.525n, 0, 10.475n, 0, 10.525n, 1, 12.475n, 1, 12.525n, 0, 12.975n, 0, 13.025n, 1, 13.475n, 1,
++ 13.525n, 0, 13.975n, 0, 14.025n, 1, 15.475n, 1, 15.525n, 0, 17.475n, 0, 17.525n, 1, 18.475n, 1,
++ 18.525n, 0, 18.975n, 0, 19.025n, 1, 20.475n, 1, 20.525n, 0, 20.975n, 0, 21.025n, 1, 21.475n, 1,
++ 21.525n, 0, 22.475n, 0, 22.525n, 1, 23.475n, 1, 23.525n, 0, 24.975n, 0, 25.025n, 1, 25.475n, 1,
++ 25.525n, 0, 25.975n, 0, 26.025n, 1, 26.475n, 1, 26.525n, 0, 26.975n, 0, 27.025n, 1, 27.975n, 1,
++ 28.025n, 0, 30.475n, 0, 30.525n, 1, 30.975n, 1, 31.025n, 0, 31.475n, 0, 31.525n, 1, 33.475n, 1,
++ 33.525n, 0, 34.975n, 0, 35.025n, 1, 36.475n, 1, 36.525n, 0, 36.975n, 0, 37.025n, 1, 37.975n, 1,
++ 38.025n, 0, 38.475n, 0, 38.525n, 1, 39.475n, 1, 39.525n, 0, 40.475n, 0, 40.525n, 1, 40.975n, 1,
++ 41.025n, 0, 41.975n, 0, 42.025n, 1, 42.475n, 1, 42.525n, 0, 42.975n, 0, 43.025n, 1, 43.475n, 1,
++ 43.525n, 0, 44.475n, 0, 44.525n, 1, 44.975n, 1, 45.025n, 0, 46.975n, 0, 47.025n, 1, 47.475n, 1,
++ 47.525n, 0, 48.475n, 0, 48.525n, 1, 49.975n, 1, 50.025n, 0, 50.975n, 0, 51.025n, 1, 51.475n, 1,
++ 51.525n, 0, 51.975n, 0, 52.025n, 1, 52.975n, 1, 53.025n, 0, 53.475n, 0, 53.525n, 1, 53.975n, 1,
++ 54.025n, 0, 55.475n, 0, 55.525n, 1, 55.975n, 1, 56.025n, 0, 57.475n, 0, 57.525n, 1, 58.475n, 1,
++ 58.525n, 0, 59.475n, 0, 59.525n, 1, 60.475n, 1, 60.525n, 0, 60.975n, 0, 61.025n, 1, 61.475n, 1,
++ 61.525n, 0, 61.975n, 0, 62.025n, 1, 62.475n, 1, 62.525n, 0, 62.975n, 0, 63.025n, 1, 63.475n, 1,
++ 63.525n, 0, 66.975n, 0, 67.025n, 1, 69.975n, 1, 70.025n, 0, 70.475n, 0, 70.525n, 1, 72.975n, 1,
++ 73.025n, 0, 73.975n, 0, 74.025n, 1, 1, 1
 + )
 rinp inpsource inp 50
 rinn innsource inn 50

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {STRONGARM, EVALUATES WHILE CK IS LOW} -400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M1 W=18 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=ck}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {clocked tail, on while ck is low; wide so a 2 mV input resolves within the bit at ss} 60 -610 0 0 0.2 0.2 {}
+T {clocked tail, on while ck is low; 18 um so a small input resolves within the 460 ps evaluation at ss with the drawn wiring} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2 W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 2020 -330 0 1 {name=l310 lab=pa}
 C {lab_pin.sym} 1980 -300 0 0 {name=l311 lab=inn}
 C {lab_pin.sym} 2020 -300 0 1 {name=l312 lab=vdd}
 T {matches M56, pa onto inn} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 20 -270 0 1 {name=l13 lab=oa}
 C {lab_pin.sym} 20 -330 0 1 {name=l14 lab=pa}
 C {lab_pin.sym} -20 -300 0 0 {name=l15 lab=ob}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vdd}
-T {cross-coupled PMOS of the latch} 60 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cross-coupled PMOS of the latch, 1.5 times the first drawing's so the latch regenerates faster than its wiring slows it} 60 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 420 -330 0 1 {name=l18 lab=pb}
 C {lab_pin.sym} 380 -300 0 0 {name=l19 lab=oa}
 C {lab_pin.sym} 420 -300 0 1 {name=l20 lab=vdd}
 T {matches M4} 460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M6 W=2.25 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=oa}
 C {lab_pin.sym} 20 -120 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -20 -150 0 0 {name=l23 lab=ob}
 C {lab_pin.sym} 20 -150 0 1 {name=l24 lab=vss}
-T {cross-coupled NMOS, lvt so regeneration starts at a low output CM} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {cross-coupled NMOS, lvt so regeneration starts at a low output CM; scaled with M4} 60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -150 0 0 {name=M7 W=2.25 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 420 470 0 1 {name=l114 lab=tail}
 C {lab_pin.sym} 380 500 0 0 {name=l115 lab=vtrimb}
 C {lab_pin.sym} 420 500 0 1 {name=l116 lab=vdd}
 T {matches the other trim device} 460 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=M30 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=M30 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -294,8 +294,8 @@ C {lab_pin.sym} 820 530 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 820 470 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 780 500 0 0 {name=l119 lab=vtrima}
 C {lab_pin.sym} 820 500 0 1 {name=l120 lab=vdd}
-T {gate cap holds the trim gate against kickback} 860 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M31 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {gate cap, about 100 fF, holds the trim gate against the kick from pa through the trim pair; 34 fF left a memory of the last decision} 860 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M31 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -233,9 +233,23 @@ changed the plan's front end in the same way as the findings above.
        small input resolves after the 460 ps evaluation phase, and the SR latch keeps its last
        state: 15.6 mV of hysteresis at tt and no decision within +-20 mV at ss.
      - slicer hysteresis row, every small-input decision
-     - Open. A larger StrongARM core with about half the wiring meets the row at ss in scaled
-       simulations of the extracted netlist, but a larger input pair loads the preamp, and a
-       redrawn doubled slicer still gave 12.2 mV at ss. That layout also showed that the trim
-       gates' high-impedance ladders carry the trim pair's kick from one decision to the next.
-       The lane keeps the slicer's schematic until a redrawn cell meets both rows.
-     - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml``, listed in ``signoff/pending``.
+     - The core is drawn full-custom: each side's PMOS devices in one column of shared
+       diffusion and the NMOS devices in a second, with the inverter, latch and driver in two
+       strips below, which brings pa to 1.4 fF, oa to 2.85 fF and the latch nodes to 2.5 fF. The
+       tail is 18 um, the cross-coupled devices 1.5 times their first size, and each trim gate
+       carries about 100 fF, because 34 fF let the trim pair's kick reach the next decisions.
+       The drawn slicer gives 0.40, 0.65 and 0.25 mV at tt, ss and ff (``signoff run
+       signoff/rx_frontend.toml``, design run before commit), and the lane, blocks and offset
+       benches now simulate it extracted.
+     - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
+   * - 21
+     - The drawn slicer resolves later than its schematic. At ss its clock to q on a 30 mV pad
+       step is 722 ps against 600 ps. The front-end bench, which reads q 0.9 ns after each
+       decision, finds 2 of 10 decisions wrong on that step and 5 of 10 on a 2 mV step, and the
+       deserialiser bench at a 2 mV slicer input has 31 ps of setup slack (50 ps asked by
+       finding 6) and 24 wrong bits of 136.
+     - review cases of findings 6 and 7 at ss
+     - Open. Doubling the isolating inverters and the NAND latch in the extracted netlist brings
+       the 30 mV case to 656 ps with no error, but not the 2 mV cases; the lane itself carries
+       PRBS7 with no error at ss with the whole front end drawn.
+     - blocks bench decks frontend300, frontend400 and deser2, listed in ``signoff/pending``.

@@ -128,10 +128,17 @@ Deserialiser
 - **Deserialiser bench time step.** The 61 of 136 wrong bits at ff with a 2 mV slicer input came
   from the deck's 40 ps maximum step, which cannot resolve a 2 mV regeneration. At 10 ps the same
   slicer gives 0 of 136 (design run at ff, schematic). The deck's step is now bounded accordingly.
+- **Deserialiser deck cost.** Its clocks and data were PULSE and PWL sources, whose corners cut
+  the step. They are now behavioural sources behind the same 50 ohm, and the solver is KLU, for
+  about 28% less CPU with every stage's slack within 0.7 ps. Behavioural pwl() takes literal
+  points only, so the data are written as the low level plus the amplitude times a 0/1 pwl().
 
 Bench speed and design runs
 ---------------------------
 
+- **Decks that need their breakpoints.** Behavioural clocks moved the delay line's delays by
+  1.8 ps at ff and scaled the trim bench's trip points by 1.5%, and KLU reports a singular matrix
+  at the trim gates, so those decks keep PULSE sources and the default solver.
 - **Design runs disagreed with sign-off.** Design runs read no start-up file, while sign-off's
   runs read one with ``ngbehavior=hsa`` and more, and the ss trim step read 2.01 mV where
   sign-off gave 1.76 mV. Design runs now write exactly sign-off's header and start-up file, and
@@ -160,6 +167,20 @@ Offset bench
   search state is kept in shell variables.
 - **Deserialiser loads tripled the run time.** Four rx_demux2 cells on each slicer made a sample
   three times slower; a deserialiser latch input load stands in, as in the trim bench.
+- **Operating points by gmin stepping.** In 2 of 4 mismatch samples Newton stalled on the
+  preamp's bias loop, and every operating point of the front-end deck fell back to gmin stepping,
+  about 40% of the run. A nodeset on the preamp's bias and output nodes makes it converge in 30 to
+  40 iterations.
+- **Trip points moved in one long run.** Reading several decisions in one transient moved the trip
+  points by up to four bisection steps, because the trim gates settle for about 10 ns after the
+  clock starts. Each decision keeps its own run from an operating point, and one run now serves
+  the even and odd searches while their next inputs agree (26 to 36 runs a sample instead of 40,
+  half the CPU time, the same figures on 4 seeds). The offset after trim is thus the value about 1
+  ns after the clock starts. On seed 2 the odd slicer read 1.41 mV after 20 to 35 ns of running
+  against 0.16 mV at start.
+- **Smooth clock changed the codes.** A tanh clock with the same edge slope cut the time points by
+  22% but changed two seeds' codes, because the slicer's offset depends on the edge's shape. The
+  pulse clock stays.
 
 Model parameters
 ----------------
@@ -259,9 +280,47 @@ Drawn front end
   finger), which adds junction capacitance on pa and pb. As diagnostics, not designs, 10 pF on
   each trim gate took the doubled schematic at ss from 2.0 to 0.2 mV, while on the first drawn
   slicer the same 10 pF and the neutraliser area set back to the schematic's took tt only from
-  15.6 to 12.6 mV, so there the wiring dominates. Neither fault is mended. The second layout and
-  its resized schematic were not committed; the figures are from ``signoff sim`` runs on them,
-  and the lane keeps the first slicer's schematic.
+  15.6 to 12.6 mV, so there the wiring dominates. The second layout and its resized schematic
+  were not committed; the figures are from ``signoff sim`` runs on them.
+- **What the slicer's wiring may cost.** Lumped capacitors of the first drawing's sizes (pa, pb
+  5.5, oa, ob 7.8, sa, sb 4.1, latch, latchb 6.8, tail 8.1 fF) on the slicer's schematic
+  reproduce the drawn failure: no flip within +-20 mV at ss. At ss the extracted StrongARM
+  resolved a 20 mV input only at the end of the evaluation phase, with oa near 1.25 V, and its
+  isolating inverter had not pulled sa low before reset. The same model showed two faults of the
+  schematic itself. The trim gates' 34 fF caps let the kick from pa through the trim pair carry
+  over to the next decisions, which is most of the schematic's 0.75 mV at ss (1 pF there gives
+  0.15 mV). And at zero wiring the design sat near the row's edge. With the tail at 18 um, the
+  cross-coupled devices at 1.5 times and about 100 fF on each trim gate, 30% of the first
+  drawing's wiring gave 0.15 to 0.55 mV at ss and tt, and 50% still failed (design runs of
+  ``bench/rx_slicer_hyst.sp`` through ``signoff sim`` on scaled netlists).
+- **Third drawing, a full-custom core.** Both earlier layouts placed each generator device in its
+  own guard ring and joined them with metal, and that metal was most of each node's load. The
+  third draws each side's PMOS devices as one column of shared diffusion (tail, input pair, pa,
+  neutraliser, cross-coupled PMOS, oa), the NMOS devices as a second column below, and the
+  inverter, NAND latch and driver as one NMOS and one PMOS strip under the core, with short
+  local-interconnect links. Extracted wiring fell to pa 1.4, oa 2.85, sa 0.9, latch 2.45 to 2.5
+  and tail 4.0 fF, and the hysteresis to 0.65, 0.40 and 0.25 mV at ss, tt and ff. The input pair
+  is mirror-symmetric in the two columns rather than interdigitated, there are no end dummies,
+  and no tap ring runs between the PMOS and NMOS cores, because each would lengthen pa or oa.
+- **Third drawing's offset.** The first clean version of the third drawing had a 9.4 mV threshold
+  at ss against 0.95 mV in the schematic. inp and inn ran on metal 3 at different heights (0.23
+  against 0.14 fF to ck), and the reset clock's metal 3 ran under ob's crossing wire (0.25
+  against 0.20 fF to ob). The inputs now cross on metal 3 and metal 4 alike, and the reset clock
+  runs clear of the crossing; the threshold is 0.1 mV at ss.
+- **Third drawing's rule errors.** Drawing diffusion, poly and local interconnect by hand met
+  rules that the generators had kept: contact rows without their li overhang (li.5), link ends
+  that stopped at a stub's centre line (li.1, li.3), gate contacts facing a wider neighbouring
+  diffusion (poly.4, licon.14), second-metal crossings too close to the other side's via2
+  landing, tap strips meeting first metal off-grid, hand-painted via2 and via3 short of their
+  enclosure (now the kit's via generators), and two trim-cap gates too close to the poly joining
+  them (now one poly shape).
+- **A double-tail latch, not adopted.** Before the third drawing we tried a double-tail latch
+  (input stage integrating onto its own reset nodes, latch stage with its own tail), which ends
+  each decision with both input-pair drains near vdd, so neither the other slicer nor the trim
+  gates see a kick carrying the last decision. Drawn and extracted it gave 0.05 mV at tt and ff
+  with 5 to 7 fF on its nodes, but at ss its q came 1.03 ns after the decision, late for the
+  hysteresis deck. The specification asks for StrongARM slicers, so the cell stays
+  a StrongARM.
 - **Generator cells shared by equal devices.** In the second slicer layout two devices had the
   same parameters, the generator returned the same cell, and the second placement moved the
   first, so two output devices were never placed (LVS: 22 against 24 nfets). Giving each device

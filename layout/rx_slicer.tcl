@@ -134,14 +134,6 @@ proc rail {y x1 x2 {w 0.23}} {
     hwire m1 $y $x1 $x2 $w
 }
 
-# MIRRORED PAIRS
-# Each call draws the A device at -x and its B twin at +x.
-
-proc pair {na nb model w l nf x rb {extra {}}} {
-    mos $na $model $w $l $nf [expr {-$x}] $rb $extra
-    mos $nb $model $w $l $nf $x $rb $extra
-}
-
 # Inner and outer columns of a one-finger device (inner faces the axis).
 proc inner {name} {
     global D
@@ -160,240 +152,453 @@ proc cx {name col} {
     return $D($name,$col)
 }
 
-# ROW HEIGHTS
-set rbN1 0.0
-set rbP2 5.3
-set rbP1 10.33
-set rbP3 -5.2
-set rbN2 -9.6
+# FULL-CUSTOM DRAWING
+# Devices drawn in shared diffusion. A side at x < 0, B side its mirror; every shape below is
+# given by its distance u from the axis and drawn on the side S.
 
-# STRONGARM: INPUT ROW P1
-# Tail on the axis; input pair, neutralisers, trim pair and trim gate caps mirrored outwards.
-mos M1 pfet_01v8 3 0.15 4 0 $rbP1 {viagt 100}
-pair M2 M3 pfet_01v8_lvt 2 0.35 2 3.41 $rbP1
-pair M57 M56 pfet_01v8_lvt 2 0.35 1 6.18 $rbP1
-pair M28 M29 pfet_01v8_lvt 1.8 0.35 1 8.63 $rbP1
-pair M30 M31 pfet_01v8 2 2 1 11.905 $rbP1
-rail $rbP1 -13.7 13.7
-rect nwell -15.0 [expr {$rbP2 - 0.3}] 15.0 [expr {$D(M1,rt) + 0.3}]
-foreach s {-1 1} {ntap [expr {$s * 14.5}] $rbP1}
+set S -1
 
-# tail strap and pa/pb straps
-set ytail 11.6
-set yp 12.7
-hwire m2 $ytail -8.95 8.95 0.26
-foreach x [list $D(M1,c1) $D(M1,c3) $D(M2,c0) $D(M2,c2) $D(M3,c0) $D(M3,c2) $D(M28,c0) $D(M29,c1)] {
-    v1c $x $ytail
-}
-foreach s {-1 1} a {M2 M3} n {M57 M56} t {M28 M29} {
-    set xt [cx $t [expr {$s < 0 ? "c1" : "c0"}]]
-    hwire m2 $yp $xt $D($a,c1) 0.26
-    foreach x [list $D($a,c1) $D($n,c0) $D($n,c1) $xt] {v1c $x $yp}
+proc urect {layer u1 y1 u2 y2} {
+    global S
+    rect $layer [expr {$S * $u1}] $y1 [expr {$S * $u2}] $y2
 }
 
-# tail switch sources to vdd: up to the top side of its ring, which joins the rail above the row
-set yvdd1 13.7
-hwire m2 $yvdd1 $D(M1,c0) $D(M1,c4) 0.26
-foreach c {c0 c2 c4} {v1c $D(M1,$c) $yvdd1}
-foreach c {c0 c4} {
-    vwire m2 $D(M1,$c) $yvdd1 $D(M1,rt) 0.26
-    v1 $D(M1,$c) $D(M1,rt)
-}
-set yrailp1 $D(M1,rt)
-rail $yrailp1 -13.7 13.7 0.4
-
-# trim gate caps: source and drain to vdd, gate tied to the trim pair's gate
-foreach c {M30 M31} t {M28 M29} {
-    foreach col {c0 c1} {toring $c $col $yp}
-    hwire m1 $D($c,gt) $D($c,x) $D($t,x) 0.23
-    vwire m1 $D($t,x) $D($t,gt) $D($c,gt) 0.29
+proc ucbox {u y size} {
+    global S
+    cbox [expr {$S * $u}] $y $size
 }
 
-# clock to the tail: alternate fingers have their contact at the top or the bottom
-hwire m1 $D(M1,gb) [expr {$D(M1,f0) - 0.15}] [expr {$D(M1,f2) + 0.15}] 0.23
-hwire m1 $D(M1,gt) [expr {$D(M1,f1) - 0.15}] [expr {$D(M1,f3) + 0.15}] 0.23
-# The clock climbs on metal4 only to the lower strap and reaches the upper one on metal3,
-# so the input tracks above the tail see the same clock metal on both sides.
-v123 0 $D(M1,gb)
-v1 0 $D(M1,gt)
-v2 0 $D(M1,gt)
-vwire m3 0 $D(M1,gb) $D(M1,gt) 0.3
-
-# vdd shield on metal3 between the clock riser's top and the input tracks: the nearer
-# track would otherwise take more clock charge than the other at the decision instant
-hwire m3 [expr {$yrailp1 + 0.11}] -2.2 2.2 0.3
-foreach x {-2.0 2.0} {v12 $x $yrailp1}
-
-# input gates: both fingers of each input device strapped at the top
-set yinp 15.8
-set yinn 16.5
-foreach d {M2 M3} {
-    hwire m1 $D($d,gt) [expr {$D($d,f0) - 0.15}] [expr {$D($d,f1) + 0.15}] 0.23
-}
-foreach d {M2 M56} {
-    v1 $D($d,x) $D($d,gt)
-    vwire m2 $D($d,x) $D($d,gt) $yinp 0.26
-    v2 $D($d,x) $yinp
-}
-foreach d {M3 M57} {
-    v1 $D($d,x) $D($d,gt)
-    vwire m2 $D($d,x) $D($d,gt) $yinn 0.26
-    v2 $D($d,x) $yinn
-}
-
-# STRONGARM: LATCH ROWS
-# Each side stacks its latch pmos over its cross-coupled nmos with the isolating inverter
-# beside them, so oa and ob stay short; the two cross-over tracks are 1 um apart.
-pair M4 M5 pfet_01v8 2 0.15 1 1.1 $rbP2
-pair M12 M14 pfet_01v8 0.84 0.15 1 3.35 $rbP2
-pair M6 M7 nfet_01v8_lvt 1.5 0.15 1 1.1 $rbN1
-pair M13 M15 nfet_01v8 0.42 0.15 1 3.35 $rbN1
-pair M10 M11 nfet_01v8 0.6 0.15 1 5.6 $rbN1
-pair M8 M9 nfet_01v8 0.6 0.15 1 7.85 $rbN1
-rail $rbP2 -19.0 19.0
-rail $rbN1 -17.8 17.8
-set yoa 3.55
-set yob 4.55
-set xp 6.725
-set ysa -1.3
-foreach s {-1 1} {
-    if {$s < 0} {
-        lassign {M4 M12 M6 M13 M10 M8} p4 p12 n6 n13 n10 n8
+# Poly contact with its poly and li pads; vertical pads suit a contact on a vertical poly line.
+proc upc {u y {vertical 0}} {
+    if {$vertical} {
+        urect poly [expr {$u - 0.135}] [expr {$y - 0.165}] [expr {$u + 0.135}] [expr {$y + 0.165}]
+        urect li [expr {$u - 0.085}] [expr {$y - 0.165}] [expr {$u + 0.085}] [expr {$y + 0.165}]
     } else {
-        lassign {M5 M14 M7 M15 M11 M9} p4 p12 n6 n13 n10 n8
+        urect poly [expr {$u - 0.165}] [expr {$y - 0.135}] [expr {$u + 0.165}] [expr {$y + 0.135}]
+        urect li [expr {$u - 0.165}] [expr {$y - 0.085}] [expr {$u + 0.165}] [expr {$y + 0.085}]
     }
-    set own [expr {$s < 0 ? $yoa : $yob}]
-    set other [expr {$s < 0 ? $yob : $yoa}]
-    # supply sides
-    foreach d [list $n6 $n13 $n10 $n8 $p12] {toring $d [outer $d] $D($d,yc)}
-    # pa or pb from the input row to the latch pmos source and the reset switch
-    set x [expr {$s * $xp}]
-    v2 $x $yp
-    vwire m3 $x $yp $D($n8,yc) 0.3
-    v1c [cx $p4 [outer $p4]] $D($p4,yc)
-    hwire m2 $D($p4,yc) [cx $p4 [outer $p4]] $x 0.26
-    v2 $x $D($p4,yc)
-    v1c [cx $n8 [inner $n8]] $D($n8,yc)
-    hwire m2 $D($n8,yc) [cx $n8 [inner $n8]] $x 0.26
-    v2 $x $D($n8,yc)
-    # output node: latch pmos and nmos drains on one line, reset drain on the own track
-    set xo [cx $p4 [inner $p4]]
-    v12 $xo $D($n6,yc)
-    v12 $xo $D($p4,yc)
-    vwire m3 $xo $D($n6,yc) $D($p4,yc) 0.3
-    v2 $xo $own
-    set xr [cx $n10 [inner $n10]]
-    v12 $xr $D($n10,yc)
-    vwire m3 $xr $D($n10,yc) $own 0.3
-    v2 $xr $own
-    # isolating inverter: gate link crosses the own track, output runs down to the SR latch
-    set xg [expr {$D($n13,x) - $s * 0.7}]
-    gatevia $n13 gt $xg
-    gatevia $p12 gb $xg
-    vwire m2 $xg $D($n13,gt) $D($p12,gb) 0.26
-    set xi [cx $p12 [inner $p12]]
-    v12 $xi $D($p12,yc)
-    v12 $xi $D($n13,yc)
-    vwire m3 $xi $ysa $D($p12,yc) 0.3
-    v2 $xi $ysa
-    # cross-coupled gates of both latch devices on one line, fed from the far side's track
-    set xc [expr {$s * 1.8}]
-    gatevia $n6 gt $xc
-    gatevia $p4 gb $xc
-    v2 $xc $D($n6,gt)
-    v2 $xc $D($p4,gb)
-    vwire m3 $xc $D($n6,gt) $D($p4,gb) 0.3
-    v2 $xc $other
+    ucbox $u $y 0.17
+    paint pc
 }
-hwire m2 $yoa [cx M10 [inner M10]] 1.8 0.26
-hwire m2 $yob -1.8 [cx M11 [inner M11]] 0.26
 
-# reset switches: clock from the axis below the row
-set yck -0.7
-foreach s {-1 1} a {M10 M11} b {M8 M9} {
-    hwire m1 $D($a,gb) $D($b,x) $D($a,x) 0.23
-    set x [expr {$s * $xp}]
-    v1 $x $D($a,gb)
-    vwire m2 $x $yck $D($a,gb) 0.26
+# li to metal1, and up to metal2
+proc umcon {u y} {
+    ucbox $u $y 0.17
+    paint mcon
+    ucbox $u $y 0.29
+    paint m1
 }
-hwire m2 $yck [expr {-$xp}] $xp 0.26
-v23 0 $yck
+proc umv1 {u y} {
+    umcon $u $y
+    ucbox $u $y 0.26
+    sky130::via1_draw
+}
+proc uv1 {u y} {
+    ucbox $u $y 0.26
+    sky130::via1_draw
+}
+proc uv2 {u y} {
+    ucbox $u $y 0.28
+    sky130::via2_draw
+}
 
-# SR LATCH
-# Columns from the axis: NAND input from the far side, NAND input from this side, output driver.
-pair M21 M17 pfet_01v8 1 0.15 1 1.1 $rbP3
-pair M20 M16 pfet_01v8 1 0.15 1 3.35 $rbP3
-pair M24 M26 pfet_01v8 2.4 0.15 1 5.6 $rbP3
-pair M23 M19 nfet_01v8 1 0.15 1 1.1 $rbN2
-pair M22 M18 nfet_01v8 1 0.15 1 3.35 $rbN2
-pair M25 M27 nfet_01v8 1.2 0.15 1 5.6 $rbN2
-rail $rbP3 -19.0 19.0
-rail $rbN2 -17.8 17.8
-rect nwell -7.7 [expr {$rbP3 - 0.4}] 7.7 [expr {$D(M24,rt) + 0.3}]
-foreach s {-1 1} {ntap [expr {$s * 7.2}] $rbP3}
+proc uh {layer y u1 u2 {w 0.17}} {
+    urect $layer $u1 [expr {$y - $w / 2}] $u2 [expr {$y + $w / 2}]
+}
+proc uv {layer u y1 y2 {w 0.17}} {
+    urect $layer [expr {$u - $w / 2}] $y1 [expr {$u + $w / 2}] $y2
+}
 
-set yt1 -5.75
-set yt2 -6.3
-set ybot [expr {$rbN2 - 1.0}]
-foreach s {-1 1} {
-    if {$s < 0} {
-        lassign {M21 M20 M24 M23 M22 M25 M12} p1 p2 p4 n1 n2 n4 inv
+# A column of devices in one diffusion, drawn from the top down. Elements:
+#   {r NAME LENGTH ?CONTACT? ?NARROW? ?far?}  source or drain; CONTACT is {u1 u2}, "-" for none,
+#       default the overlap of both neighbours less 0.06; far puts a last row's contact at its
+#       far end
+#   {g NAME U1 U2 L TYPE PCSIDE}  gate across u1..u2; PCSIDE in, out or none
+# A region between gates of unequal width keeps each gate's width for NARROW (0.1 um unless
+# given) beside it, so the narrower gate's poly end stays clear of the wider diffusion; a gate
+# contact that faces the wider diffusion needs more.
+# Records Y(col,NAME) (contact centre), Y(col,NAME,top), Y(col,NAME,bot) and the gate centres.
+proc vcol {col kind ytop elems} {
+    global Y
+    set diff [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
+    set cont [expr {$kind eq "p" ? "pdc" : "ndc"}]
+    set n [llength $elems]
+    set y $ytop
+    for {set i 0} {$i < $n} {incr i} {
+        set e [lindex $elems $i]
+        set len [expr {[lindex $e 0] eq "r" ? [lindex $e 2] : [lindex $e 4]}]
+        set top($i) $y
+        set y [expr {$y - $len}]
+        set bot($i) $y
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set e [lindex $elems $i]
+        set name [lindex $e 1]
+        set Y($col,$name,top) $top($i)
+        set Y($col,$name,bot) $bot($i)
+        if {[lindex $e 0] eq "g"} {
+            lassign $e t name u1 u2 l type side
+            set yc [expr {($top($i) + $bot($i)) / 2.0}]
+            set Y($col,$name) $yc
+            set p1 [expr {$u1 - 0.13}]
+            set p2 [expr {$u2 + 0.13}]
+            if {$side eq "in"} {set p1 [expr {$u1 - 0.35}]}
+            if {$side eq "out"} {set p2 [expr {$u2 + 0.35}]}
+            urect poly $p1 $bot($i) $p2 $top($i)
+            urect $type $u1 $bot($i) $u2 $top($i)
+            if {$side eq "in"} {upc [expr {$u1 - 0.35}] $yc}
+            if {$side eq "out"} {upc [expr {$u2 + 0.35}] $yc}
+            continue
+        }
+        set above [expr {$i > 0 ? [lindex $elems [expr {$i - 1}]] : {}}]
+        set below [expr {$i < $n - 1 ? [lindex $elems [expr {$i + 1}]] : {}}]
+        set nl [expr {[llength $e] > 4 ? [lindex $e 4] : 0.1}]
+        set ranges {}
+        if {$above ne {}} {
+            lassign $above t g a1 a2
+            urect $diff $a1 [expr {$bot($i) + ($below ne {} ? $nl : 0)}] $a2 $top($i)
+            lappend ranges [list $a1 $a2]
+        }
+        if {$below ne {}} {
+            lassign $below t g b1 b2
+            urect $diff $b1 $bot($i) $b2 [expr {$top($i) - ($above ne {} ? $nl : 0)}]
+            lappend ranges [list $b1 $b2]
+        }
+        set c1 -1e9
+        set c2 1e9
+        foreach r $ranges {
+            set c1 [expr {max($c1, [lindex $r 0])}]
+            set c2 [expr {min($c2, [lindex $r 1])}]
+        }
+        if {$above ne {} && $below ne {}} {urect $diff $c1 $bot($i) $c2 $top($i)}
+        set c [lindex $e 3]
+        if {$c eq "-"} continue
+        if {$c eq ""} {
+            set c [list [expr {$c1 + 0.06}] [expr {$c2 - 0.06}]]
+        }
+        if {$above eq {} || ([lindex $e 5] eq "far" && $below eq {})} {
+            set yc [expr {$bot($i) + 0.165}]
+        } elseif {$below eq {}} {
+            set yc [expr {$top($i) - 0.165}]
+        } else {
+            set yc [expr {($top($i) + $bot($i)) / 2.0}]
+        }
+        set Y($col,$name) $yc
+        urect $cont [lindex $c 0] [expr {$yc - 0.085}] [lindex $c 1] [expr {$yc + 0.085}]
+        urect li [expr {[lindex $c 0] - 0.08}] [expr {$yc - 0.085}] [expr {[lindex $c 1] + 0.08}] [expr {$yc + 0.085}]
+    }
+}
+
+# The same along u for the latch rows: a strip at y1..y2 holds devices whose gates are vertical
+# poly lines; elements {r NAME LENGTH ?CONTACT? ?UC?} (CONTACT a y range, UC the contact's u)
+# and {g NAME Y1 Y2 L TYPE}.
+# Records U(row,NAME) for contact and gate centres.
+proc hrow {row kind ustart elems} {
+    global U
+    set diff [expr {$kind eq "p" ? "pdiff" : "ndiff"}]
+    set cont [expr {$kind eq "p" ? "pdc" : "ndc"}]
+    set n [llength $elems]
+    set u $ustart
+    for {set i 0} {$i < $n} {incr i} {
+        set e [lindex $elems $i]
+        set len [expr {[lindex $e 0] eq "r" ? [lindex $e 2] : [lindex $e 4]}]
+        set lo($i) $u
+        set u [expr {$u + $len}]
+        set hi($i) $u
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        set e [lindex $elems $i]
+        set name [lindex $e 1]
+        if {[lindex $e 0] eq "g"} {
+            lassign $e t name y1 y2 l type
+            set U($row,$name) [expr {($lo($i) + $hi($i)) / 2.0}]
+            urect $type $lo($i) $y1 $hi($i) $y2
+            continue
+        }
+        set left [expr {$i > 0 ? [lindex $elems [expr {$i - 1}]] : {}}]
+        set right [expr {$i < $n - 1 ? [lindex $elems [expr {$i + 1}]] : {}}]
+        set c1 -1e9
+        set c2 1e9
+        if {$left ne {}} {
+            lassign $left t g a1 a2
+            urect $diff $lo($i) $a1 [expr {$hi($i) - ($right ne {} ? 0.1 : 0)}] $a2
+            set c1 [expr {max($c1, $a1)}]
+            set c2 [expr {min($c2, $a2)}]
+        }
+        if {$right ne {}} {
+            lassign $right t g b1 b2
+            urect $diff [expr {$lo($i) + ($left ne {} ? 0.1 : 0)}] $b1 $hi($i) $b2
+            set c1 [expr {max($c1, $b1)}]
+            set c2 [expr {min($c2, $b2)}]
+        }
+        if {$left ne {} && $right ne {}} {urect $diff $lo($i) $c1 $hi($i) $c2}
+        set c [lindex $e 3]
+        if {$c eq "-"} continue
+        if {$c eq ""} {set c [list [expr {$c1 + 0.06}] [expr {$c2 - 0.06}]]}
+        if {[llength $e] > 4} {
+            set uc [lindex $e 4]
+        } elseif {$left eq {}} {
+            set uc [expr {$hi($i) - 0.165}]
+        } elseif {$right eq {}} {
+            set uc [expr {$lo($i) + 0.165}]
+        } else {
+            set uc [expr {($lo($i) + $hi($i)) / 2.0}]
+        }
+        set U($row,$name) $uc
+        urect $cont [expr {$uc - 0.085}] [lindex $c 0] [expr {$uc + 0.085}] [lindex $c 1]
+        urect li [expr {$uc - 0.085}] [expr {[lindex $c 0] - 0.08}] [expr {$uc + 0.085}] [expr {[lindex $c 1] + 0.08}]
+    }
+}
+
+# Tap strip with its contact, li and metal1 (ptap or ntap)
+proc utap {kind u1 y1 u2 y2} {
+    set sd [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set sc [expr {$kind eq "n" ? "nsc" : "psc"}]
+    urect $sd $u1 $y1 $u2 $y2
+    if {$u2 - $u1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        urect $sc [expr {$u1 + 0.13}] [expr {$yc - 0.085}] [expr {$u2 - 0.13}] [expr {$yc + 0.085}]
+        urect li [expr {$u1 + 0.05}] [expr {$yc - 0.085}] [expr {$u2 - 0.05}] [expr {$yc + 0.085}]
+        urect mcon [expr {$u1 + 0.15}] [expr {$yc - 0.085}] [expr {$u2 - 0.15}] [expr {$yc + 0.085}]
+        urect m1 [expr {$u1 + 0.025}] [expr {$yc - 0.145}] [expr {$u2 - 0.025}] [expr {$yc + 0.145}]
     } else {
-        lassign {M17 M16 M26 M19 M18 M27 M14} p1 p2 p4 n1 n2 n4 inv
+        set uc [expr {($u1 + $u2) / 2.0}]
+        urect $sc [expr {$uc - 0.085}] [expr {$y1 + 0.13}] [expr {$uc + 0.085}] [expr {$y2 - 0.13}]
+        urect li [expr {$uc - 0.085}] [expr {$y1 + 0.05}] [expr {$uc + 0.085}] [expr {$y2 - 0.05}]
+        urect mcon [expr {$uc - 0.085}] [expr {$y1 + 0.15}] [expr {$uc + 0.085}] [expr {$y2 - 0.15}]
+        urect m1 [expr {$uc - 0.145}] [expr {$y1 + 0.05}] [expr {$uc + 0.145}] [expr {$y2 - 0.05}]
     }
-    # supply sides
-    foreach d [list $p1 $p2] {toring $d [outer $d] [expr {$D($d,yc) - 0.3}]}
-    foreach d [list $p4 $n4] {toring $d [outer $d] $D($d,yc)}
-    toring $n1 [inner $n1] $D($n1,yc)
-    # gate links, pmos lower contact to nmos upper contact
-    foreach p [list $p1 $p2 $p4] n [list $n1 $n2 $n4] {
-        set xg [expr {$D($p,x) + $s * 0.7}]
-        gatevia $p gb $xg
-        gatevia $n gt $xg
-        vwire m2 $xg $D($n,gt) $D($p,gb) 0.26
-    }
-    # NAND output: both pmos drains and the upper nmos drain
-    set xo [cx $p2 [inner $p2]]
-    set yo [expr {$D($p2,yc) + 0.3}]
-    v1c [cx $p1 [inner $p1]] $yo
-    hwire m2 $yo $xo [cx $p1 [inner $p1]] 0.26
-    v12 $xo $yo
-    set yn [expr {$D($n2,yc) + 0.25}]
-    v12 $xo $yn
-    vwire m3 $xo $yn $yo 0.3
-    # series node between the NAND nmos
-    set yx [expr {$D($n2,yc) - 0.25}]
-    v1c [cx $n2 [outer $n2]] $yx
-    v1c [cx $n1 [outer $n1]] $yx
-    hwire m2 $yx [cx $n2 [outer $n2]] [cx $n1 [outer $n1]] 0.26
-    # output driver, down to the port at the lower edge
-    set xq [cx $p4 [inner $p4]]
-    v12 $xq $D($p4,yc)
-    v12 $xq $D($n4,yc)
-    vwire m3 $xq $ybot $D($p4,yc) 0.3
-    # isolating inverter output onto the NAND's upper gate contact
-    set xi [cx $inv [inner $inv]]
-    set xs [expr {$D($p2,x) + $s * 0.7}]
-    gatevia $p2 gt $xs
-    v2 $xs $D($p2,gt)
-    hwire m2 $ysa $xi $xs 0.26
-    v2 $xs $ysa
-    vwire m3 $xs $D($p2,gt) $ysa 0.3
-    # channel tracks: own NAND output and the other NAND's output
-    set xg1 [expr {$D($p1,x) + $s * 0.7}]
-    set xg4 [expr {$D($p4,x) + $s * 0.7}]
-    set yown [expr {$s < 0 ? $yt1 : $yt2}]
-    set yfar [expr {$s < 0 ? $yt2 : $yt1}]
-    v12 $xo $yown
-    v1 $xg4 $yown
-    v1 $xg1 $yfar
 }
-hwire m1 $yt1 [expr {$D(M24,x) - 0.7}] [expr {$D(M17,x) + 0.7}] 0.23
-hwire m1 $yt2 [expr {$D(M21,x) - 0.7}] [expr {$D(M26,x) + 0.7}] 0.23
 
-# clock on the axis from the lower edge to the tail
-vwire m4 0 $ybot $D(M1,gb) 0.4
+# STRONGARM CORE
+# Each side is one pmos column, tail' | M1 | vdd | M1 | tail | M2 | pa | M57 | pa' | M4 | oa, over
+# one nmos column, pa | M8 | vss | M10 | oa | M6 | vss; M28 and the gate caps M30 sit beside.
+# oa and ob face each other across the axis; the clock reaches the tail at the top and the
+# resets from below, at equal distance from both crossing wires.
+set ytopP 10.46
+set ytap [expr {$ytopP + 0.77}]
+set ytopN 5.91
+set uLink 6.0
+set uOa 2.1
+set uCross 1.2
+foreach S {-1 1} {
+    vcol P$S p $ytopP [list \
+        {r tail1 0.36} \
+        {g m1a 1.2 5.7 0.15 pfet in} \
+        {r vdd 0.6} \
+        {g m1b 1.2 5.7 0.15 pfet in} \
+        {r tail 0.43 {} 0.16} \
+        {g m2 1.45 5.45 0.35 pfetlvt in} \
+        {r pa 0.43 {} 0.16} \
+        {g m57 2.45 4.45 0.35 pfetlvt in} \
+        {r pa1 0.53 {} 0.16} \
+        {g m4 1.95 4.95 0.15 pfet none} \
+        {r oa 0.45 {} 0.1 far} ]
+    vcol N$S n $ytopN [list \
+        {r pa 0.36} \
+        {g m8 3.0 3.6 0.15 nfet in} \
+        {r vsst 0.33} \
+        {g m10 3.0 3.6 0.15 nfet in} \
+        {r oa 0.55 {} 0.22} \
+        {g m6 2.35 4.6 0.15 nfetlvt none} \
+        {r vssb 0.36 {2.88 4.54}} ]
+    vcol T$S p $Y(P$S,tail,top) [list \
+        {r tail 0.43 {} 0.16} \
+        {g m28 6.5 8.3 0.35 pfetlvt none} \
+        {r pa 0.43} ]
+    # trim gate cap, two fingers of 3 x 2 um
+    vcol C$S p $ytopP [list \
+        {r vdd0 0.36} \
+        {g c1 9.6 12.6 2.0 pfet none} \
+        {r vdd1 0.33} \
+        {g c2 9.6 12.6 2.0 pfet none} \
+        {r vdd2 0.36} ]
+}
 
+set y1 6.6
+set y2 5.8
+set yRst $Y(N-1,m10)
+foreach S {-1 1} {
+    set P P$S
+    set N N$S
+    set T T$S
+    set C C$S
+
+    # tail: both contact rows and M28's source on one li line beside the column
+    uv li $uLink [expr {$Y($T,tail) - 0.085}] [expr {$Y($P,tail1) + 0.085}] 0.17
+    uh li $Y($P,tail1) 5.5 [expr {$uLink + 0.085}]
+    uh li $Y($P,tail) 5.3 [expr {$uLink + 0.085}]
+    uh li $Y($T,tail) [expr {$uLink - 0.085}] 6.6
+    # pa: both rows, M28's drain and the reset drain on the same line below
+    uv li $uLink [expr {$Y($N,pa) - 0.085}] [expr {$Y($T,pa) + 0.085}] 0.17
+    foreach row {pa pa1} {uh li $Y($P,$row) 4.3 [expr {$uLink + 0.085}]}
+    uh li $Y($T,pa) [expr {$uLink - 0.085}] 6.6
+    uh li $Y($N,pa) 3.5 [expr {$uLink + 0.085}]
+
+    # vdd row on metal1, up to the ntap rail on metal2; a wider source region keeps the vdd
+    # row further from both tail rows
+    urect mcon 1.35 [expr {$Y($P,vdd) - 0.085}] 5.55 [expr {$Y($P,vdd) + 0.085}]
+    uh m1 $Y($P,vdd) 1.2 5.7 0.23
+    umv1 3.5 $Y($P,vdd)
+    uv m2 3.5 $Y($P,vdd) $ytap 0.2
+    uv1 3.5 $ytap
+    foreach row {vdd0 vdd1 vdd2} {
+        urect mcon 9.75 [expr {$Y($C,$row) - 0.085}] 12.45 [expr {$Y($C,$row) + 0.085}]
+        uh m1 $Y($C,$row) 9.66 13.1 0.29
+    }
+
+    # tail rows of both sides joined over the axis
+    urect mcon 1.35 [expr {$Y($P,tail1) - 0.085}] 1.9 [expr {$Y($P,tail1) + 0.085}]
+
+    # clock: tail gates joined on li, carried to the axis on metal1
+    uv li 0.85 [expr {$Y($P,m1b) - 0.085}] [expr {$Y($P,m1a) + 0.085}]
+    umcon 0.85 $Y($P,vdd)
+    uh m1 $Y($P,vdd) 0 0.85 0.29
+    # reset gates joined on li, reached by metal3 from the axis
+    uv li 2.65 [expr {$Y($N,m10) - 0.085}] [expr {$Y($N,m8) + 0.085}]
+    umv1 2.65 $yRst
+    uv2 2.65 $yRst
+    uv m3 2.65 4.0 $yRst 0.3
+    uh m3 4.0 0 2.8 0.3
+
+    # cross-coupled gates: M4 and M6 joined on one li line near the axis
+    urect poly $uCross [expr {$Y($P,m4,bot)}] 1.95 [expr {$Y($P,m4,top)}]
+    urect poly $uCross [expr {$Y($N,m6,bot)}] 2.35 [expr {$Y($N,m6,top)}]
+    upc $uCross $Y($P,m4)
+    upc $uCross $Y($N,m6)
+    uv li $uCross $Y($N,m6) $Y($P,m4) 0.17
+    # oa or ob: drain line from the pmos row through the nmos row to the latch input
+    uv li $uOa 3.665 $Y($P,oa) 0.17
+    uh li $Y($N,oa) $uOa 3.3
+    # The two crossing wires run on metal2 at two heights, each of the same length with the
+    # same vias and one crossing of the other side's gate line.
+    set yown [expr {$S < 0 ? $y1 : $y2}]
+    set yother [expr {$S < 0 ? $y2 : $y1}]
+    umv1 $uOa $yown
+    umv1 $uCross $yother
+
+    # nmos sources to the ptap strip
+    uh li $Y($N,vsst) 3.3 6.6
+    uh li $Y($N,vssb) 4.3 6.6
+    urect mcon 2.9 [expr {$Y($N,vssb) - 0.085}] 4.45 [expr {$Y($N,vssb) + 0.085}]
+    uh m1 $Y($N,vssb) 2.855 4.54 0.29
+    utap p 6.4 2.2 6.74 5.9
+
+    # trim pair gate and gate cap on one poly, contacted between them
+    set yt $Y($T,m28)
+    urect poly 8.3 [expr {$yt - 0.175}] 9.6 [expr {$yt + 0.175}]
+    uv poly 9.3 $Y($C,c2,bot) $Y($C,c1,top) 0.2
+    foreach g {c1 c2} {urect poly 9.2 $Y($C,$g,bot) 9.6 $Y($C,$g,top)}
+    upc 8.95 $yt
+    umv1 8.95 $yt
+
+    # landing pads for the inputs on the pair gate and the neutraliser gate
+    umv1 1.1 $Y($P,m2)
+    umv1 2.1 $Y($P,m57)
+
+    # outer ntap
+    utap n 12.9 4.9 13.24 [expr {$ytap - 0.17}]
+    urect m1 12.925 [expr {$ytap - 0.27}] 13.215 [expr {$ytap - 0.07}]
+    urect li 12.985 [expr {$ytap - 0.27}] 13.155 [expr {$ytap - 0.02}]
+}
+set S 1
+utap n -13.24 [expr {$ytap - 0.17}] 13.24 [expr {$ytap + 0.17}]
+uh m1 $Y(P-1,tail1) -2.0 2.0 0.29
+rect nwell -13.42 6.33 13.42 [expr {$ytap + 0.35}]
+foreach S {-1 1} {urect nwell 9.2 4.7 13.42 [expr {$ytap + 0.35}]}
+hwire m2 $y1 [expr {-$uOa}] $uCross 0.2
+hwire m2 $y2 [expr {-$uCross}] $uOa 0.2
+
+# clock riser on the axis
+set S 1
+uv1 0 $Y(P-1,vdd)
+uv2 0 $Y(P-1,vdd)
+foreach y [list $Y(P-1,vdd) 4.0] {
+    v3 0 $y
+    cbox 0 $y 0.4
+    paint m4
+}
+
+# LATCH ROWS
+# Isolating inverter, NAND and output driver in one nmos and one pmos strip under the core;
+# their poly lines run through both strips, so sa, latch and latchb stay within 3 um.
+set yNt 3.4
+set yPt 1.2
+foreach S {-1 1} {
+    # poly lines first, the strips paint their channels over them
+    foreach {u y1p y2p} {0.735 0.23 3.885 1.315 0.07 3.53 1.795 0.07 3.53 2.965 -1.33 3.53} {
+        uv poly $u $y1p $y2p 0.15
+    }
+    hrow LN$S n 0.3 [list \
+        {r sa 0.36} \
+        [list g oa 2.98 $yNt 0.15 nfet] \
+        {r vss 0.43} \
+        [list g latch 2.4 $yNt 0.15 nfet] \
+        {r xl 0.33 -} \
+        [list g sa_g 2.4 $yNt 0.15 nfet] \
+        {r latchb 0.36} ]
+    hrow LM$S n 2.53 [list \
+        {r vss 0.36} \
+        [list g latchb_g 2.2 $yNt 0.15 nfet] \
+        {r q 0.5} ]
+    hrow LP$S p 0.3 [list \
+        {r sa 0.36} \
+        [list g oa 0.36 $yPt 0.15 pfet] \
+        {r vdd 0.43} \
+        [list g latch 0.2 $yPt 0.15 pfet] \
+        {r latchb 0.33} \
+        [list g sa_g 0.2 $yPt 0.15 pfet] \
+        {r vdd2 1.02 {} 2.6} \
+        [list g latchb_g -1.2 $yPt 0.15 pfet] \
+        {r q 0.5} ]
+
+    # gate contacts
+    upc 0.735 3.75
+    uh li 3.75 0.735 [expr {$uOa + 0.085}] 0.17
+    upc 1.315 1.55
+    upc 1.795 2.05
+    upc 2.965 1.85 1
+    # sa: both drains and the NAND input
+    urect li 0.41 0.42 0.58 3.34
+    uh li 2.05 0.41 1.96 0.17
+    # latchb: both drains and the driver gate on metal1
+    umcon 1.555 0.5
+    umcon 2.035 2.6
+    umcon 2.965 1.85
+    uh m1 0.5 1.555 2.035 0.23
+    uv m1 2.035 0.5 2.6 0.32
+    uh m1 1.85 2.035 2.965 0.23
+    urect m1 1.875 1.735 2.35 2.26
+    # q or qb
+    urect li 3.12 -1.22 3.535 1.22
+    urect li 3.12 2.18 3.535 3.42
+    urect li 3.365 1.22 3.535 2.18
+    # supplies
+    umcon 1.025 0.7
+    umcon 2.6 0.7
+    uv m1 1.025 -1.68 0.7 0.29
+    uv m1 2.6 -1.68 0.7 0.29
+    umcon 1.025 3.2
+    umcon 2.725 3.2
+    uh m1 3.2 1.025 3.145 0.29
+    uv m1 3.0 3.2 $Y(N$S,vssb) 0.29
+    urect nwell 0 -2.03 4.1 1.6
+
+    # latchb across to the other side's latch input; the two crossings run at 2.55 and 2.1 um
+    # so that each clears the other's landing, and both land through equal metal3 risers
+    set yx [expr {$S < 0 ? 2.55 : 2.1}]
+    uv1 2.035 $yx
+    uh m2 $yx 2.035 0 0.2
+    uh m2 $yx 0 -1.315 0.2
+    uv2 -1.315 $yx
+    uv m3 -1.315 1.55 2.55 0.42
+    set S [expr {-$S}]
+    umv1 1.315 1.55
+    uv2 1.315 1.55
+    set S [expr {-$S}]
+}
+set S 1
+utap n -3.9 -1.85 3.9 -1.51
 # TRIM LADDERS
 # One array of 40 equal strips: A ladder on the left, B its mirror on the right, a dummy at
 # each end. A 2R leg is two strips joined at one end; the attenuators are pairs below it.
@@ -492,10 +697,11 @@ foreach s {-1 1} {
 }
 hwire m2 $yvddatt -19.0 19.0 0.26
 
+
 # vtrim from the ladder's output strips down to the junction and the trim gates
 set yj [expr {($rb13 + [ringoff 7.1] * 2 + $rb14) / 2.0}]
 set yvt 17.2
-set xvt 10.2
+set xvt 8.95
 foreach s {-1 1} {
     set xl [strip [expr {$s < 0 ? 2 : 37}]]
     set xa [expr {$s * 0.5 * $pitch}]
@@ -506,10 +712,8 @@ foreach s {-1 1} {
     hwire m2 $yj $xa $xl 0.26
     v2 $xl $yvt
     hwire m2 $yvt $xl [expr {$s * $xvt}] 0.26
-    vwire m2 [expr {$s * $xvt}] $D(M30,gt) $yvt 0.26
-    v1 [expr {$s * $xvt}] $D(M30,gt)
+    vwire m2 [expr {$s * $xvt}] $Y(T$s,m28) $yvt 0.26
 }
-
 # TRIM INVERTERS
 # Bit k of the A side drives leg k, bit k of the B side drives the B ladder and the A inverter.
 # Each inverter's output column sits straight above the ladder strip it drives.
@@ -561,24 +765,41 @@ rect nwell -17.5 [expr {$rbP4 - 0.4}] 17.5 [expr {$D(XP0,rt) + 0.3}]
 foreach s {-1 1} {ntap [expr {$s * 17.1}] $rbP4}
 
 # INPUTS
-# Short tracks from the side edges; each input also reaches its neutraliser across the axis.
+# Each input comes in on metal3 from its side edge and crosses to the far side's neutraliser on
+# metal4 over the other input's metal3, so both inputs see the same metal.
 set xedge 19.6
-hwire m3 $yinp [expr {-$xedge}] $D(M56,x) 0.3
-hwire m3 $yinn $D(M57,x) $xedge 0.3
+set yinp 12.0
+set yinn 12.7
+foreach s {-1 1} yown [list $yinp $yinn] yfar [list $yinn $yinp] {
+    hwire m3 $yown [expr {$s * $xedge}] [expr {$s * 0.45}] 0.3
+    vwire m3 [expr {$s * 0.45}] [expr {$yinp - 0.15}] [expr {$yinn + 0.25}] 0.5
+    v3 [expr {$s * 0.45}] $yfar
+    hwire m4 $yfar [expr {$s * 0.45}] [expr {-$s * 2.25}] 0.3
+    vwire m4 [expr {-$s * 2.1}] 10.75 [expr {$yinn + 0.15}] 0.4
+    # own pair gate from metal3, far neutraliser from metal4 below both metal3 lines
+    v2 [expr {$s * 1.25}] $yown
+    vwire m2 [expr {$s * 1.25}] $Y(P$s,m2) $yinn 0.2
+    v3 [expr {-$s * 2.1}] 10.75
+    v2 [expr {-$s * 2.1}] 10.75
+    vwire m2 [expr {-$s * 2.1}] $Y(P[expr {-$s}],m57) 10.75 0.2
+}
 
 # SUPPLIES
-# vss and vdd straps on metal4 down both sides; every row rail and ring ends on them.
+# vss and vdd straps on metal4 down both sides; every rail and ring ends on them.
 set xvss 17.8
 set xvdd 19.0
-set ylow $ybot
+set ybot -2.6
 set yhigh [expr {$D(XP0,rt) + 1.0}]
 foreach s {-1 1} {
-    vwire m4 [expr {$s * $xvss}] $ylow $yhigh 0.8
-    vwire m4 [expr {$s * $xvdd}] $ylow $yhigh 0.8
-    foreach y [list $rbN1 $rbN2 $rbN3] {v123 [expr {$s * $xvss}] $y}
-    rail $rbP1 [expr {$s * 13.7}] [expr {$s * $xvdd}]
-    rail $yrailp1 [expr {$s * 13.7}] [expr {$s * $xvdd}] 0.4
-    foreach y [list $rbP1 $yrailp1 $rbP2 $rbP3 $rbP4] {v123 [expr {$s * $xvdd}] $y}
+    vwire m4 [expr {$s * $xvss}] $ybot $yhigh 0.8
+    vwire m4 [expr {$s * $xvdd}] $ybot $yhigh 0.8
+    hwire m1 $ytap [expr {$s * 13.2}] [expr {$s * $xvdd}] 0.29
+    hwire m1 -1.68 [expr {$s * 3.8}] [expr {$s * $xvdd}] 0.29
+    hwire m1 3.0 [expr {$s * 6.57}] [expr {$s * $xvss}] 0.29
+    foreach y [list $ytap -1.68] {v123 [expr {$s * $xvdd}] $y}
+    v123 [expr {$s * $xvss}] 3.0
+    v123 [expr {$s * $xvss}] $rbN3
+    v123 [expr {$s * $xvdd}] $rbP4
     v23 [expr {$s * $xvdd}] $yvddatt
     foreach {x y} [list $xring $yarr $x13ring $y13 $x13ring $y14] {
         v1 [expr {$s * $x}] $y
@@ -589,6 +810,15 @@ foreach s {-1 1} {
 v23 [expr {-$xvss}] $ysupt
 v23 $xvdd $ysupt
 
+# clock from the lower edge to the reset row and the tail
+vwire m4 0 $ybot $Y(P-1,vdd) 0.4
+
+# outputs down to the lower edge
+foreach S {-1 1} {
+    umv1 3.45 -0.6
+    uv m2 3.45 $ybot -0.6 0.2
+}
+
 # PORTS
 proc port_label {name layer x y} {
     cbox $x $y 0.2
@@ -597,8 +827,8 @@ proc port_label {name layer x y} {
 port_label inp metal3 [expr {-$xedge + 0.2}] $yinp
 port_label inn metal3 [expr {$xedge - 0.2}] $yinn
 port_label ck metal4 0 [expr {$ybot + 0.2}]
-port_label q metal3 [cx M24 [inner M24]] [expr {$ybot + 0.2}]
-port_label qb metal3 [cx M26 [inner M26]] [expr {$ybot + 0.2}]
+port_label q metal2 -3.45 [expr {$ybot + 0.2}]
+port_label qb metal2 3.45 [expr {$ybot + 0.2}]
 for {set k 0} {$k < 6} {incr k} {
     port_label trim\[$k\] metal3 [expr {$D(YP$k,x) + 0.7}] [expr {$D(YP$k,rt) + 0.8}]
 }

@@ -46,7 +46,7 @@ drawn slicer still misses its hysteresis row, so the lane runs the slicer's sche
 ## Layout
 
 Each front-end cell is drawn by one Magic script from the kit's device generators, with wires
-placed by hand. `make gds` writes the GDS files under `build/layout/`, and `make layout` also runs
+placed by hand; the slicer's core is drawn in diffusion, poly and local interconnect directly. `make gds` writes the GDS files under `build/layout/`, and `make layout` also runs
 Magic's full DRC on each cell, `signoff extract` for LVS, and KLayout for the pictures below.
 Extraction is of capacitance only.
 
@@ -54,7 +54,7 @@ Extraction is of capacitance only.
 |---|---|---|---|
 | rx_term | 224.6 x 46.9 | 10,535 | the two legs mirrored about the centre tap in one row of 36 `res_high_po_5p73` strips (a dummy at each end), trim units next to the axis under their switches, pad straps on metal 3 along the pad edge, cm on metal 4 over both MIM capacitors |
 | rx_preamp | 41.95 x 35.66 | 1,496 | input pair as one 18-finger row with drains in A B B A A B B A order and a dummy at each end, in its own well tied to the tail; tail row of 16 units with the replica unit in the middle; load and replica resistors in one row of 12 equal units, loads in the middle |
-| rx_slicer | 39.2 x 116.7 | 4,575 | StrongARM, latch and output stage mirrored about the cell's axis, clock on the axis with a supply shield beside it; both R-2R ladders in one array of 40 strips with dummies |
+| rx_slicer | 39.2 x 108.71 | 4,261 | StrongARM core drawn full-custom and mirrored about the cell's axis: each side's PMOS devices in one column of shared diffusion (tail, input pair, neutraliser, cross-coupled PMOS), the NMOS devices in a second column, the inverter, latch and driver in two strips below; inputs cross on metal 3 and metal 4 alike; both R-2R ladders in one array of 40 strips with dummies |
 
 ![rx_term](doc/layout_rx_term.png)
 ![rx_preamp](doc/layout_rx_preamp.png)
