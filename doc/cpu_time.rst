@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 5a8780d, in whose first quarter up to three further ngspice processes of slicer design runs shared the machine.
+CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 8baa380, on 8 cores with nothing else running.
 The table is written by ``python3 -m autswing.cputime`` from that run's folders.
 
 .. list-table::
@@ -14,33 +14,33 @@ The table is written by ``python3 -m autswing.cputime`` from that run's folders.
    * - blocks
      - ff_n40C_1v89
      - 1
-     - 44.0
+     - 52.5
    * - blocks
      - ss_125C_1v71
      - 1
-     - 39.5
+     - 46.0
    * - blocks
      - tt_25C_1v80
      - 1
-     - 36.4
+     - 42.6
    * - lane
      - ff_n40C_1v89
      - 1
-     - 32.8
+     - 37.3
    * - lane
      - ss_125C_1v71
      - 1
-     - 24.9
+     - 28.5
    * - lane
      - tt_25C_1v80
      - 1
-     - 27.1
+     - 31.2
    * - offset
      - tt_25C_1v80
      - 30
-     - 99.4
+     - 72.1
 
-In all 304 CPU minutes. The logic bench, the logic fault's rebuild and rerun, the Verilator builds and the unit tests do not print their CPU time and are not in the table.
+In all 310 CPU minutes. The logic bench, the logic fault's rebuild and rerun, the Verilator builds and the unit tests do not print their CPU time and are not in the table.
 
 The 15 costliest deck runs, each summed over corners and samples (ngspice's own CPU time):
 
@@ -52,46 +52,46 @@ The 15 costliest deck runs, each summed over corners and samples (ngspice's own 
      - CPU minutes
    * - offset
      - frontend
-     - 93.1
+     - 64.6
    * - lane
      - lane
-     - 44.5
-   * - blocks
-     - deser60
-     - 17.4
-   * - blocks
-     - deser2
-     - 16.9
+     - 54.0
    * - blocks
      - slicer_trim
-     - 16.7
+     - 26.8
+   * - blocks
+     - deser2
+     - 17.8
+   * - blocks
+     - deser60
+     - 17.6
    * - lane
      - delay
-     - 10.8
+     - 10.0
    * - blocks
      - delay
-     - 10.6
-   * - blocks
-     - params_pulse
-     - 8.0
+     - 9.9
    * - lane
-     - params_pulse
-     - 8.0
+     - params_hysteresis
+     - 9.3
+   * - blocks
+     - params_hysteresis
+     - 9.2
    * - blocks
      - powerup_data
-     - 7.2
-   * - lane
-     - params_hysteresis
-     - 7.2
+     - 8.3
    * - blocks
-     - params_hysteresis
-     - 7.0
+     - params_pulse
+     - 8.2
    * - lane
-     - params_clock
-     - 4.8
+     - params_pulse
+     - 8.2
    * - blocks
-     - params_clock
-     - 4.8
+     - clk_buffer
+     - 5.9
+   * - blocks
+     - frontend400
+     - 5.7
    * - offset
      - clock
-     - 4.6
+     - 5.6

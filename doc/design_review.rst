@@ -239,8 +239,8 @@ changed the plan's front end in the same way as the findings above.
        tail is 18 um, the cross-coupled devices 1.5 times their first size, and each trim gate
        carries about 100 fF, because 34 fF let the trim pair's kick reach the next decisions.
        The drawn slicer gives 0.40, 0.65 and 0.25 mV at tt, ss and ff (``signoff run
-       signoff/rx_frontend.toml``, design run before commit), and the lane, blocks and offset
-       benches now simulate it extracted.
+       signoff/rx_frontend.toml`` in the clean-clone CI run of commit 8baa380), and the lane,
+       blocks and offset benches now simulate it extracted.
      - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
    * - 21
      - The drawn slicer resolves later than its schematic. At ss its clock to q on a 30 mV pad
@@ -250,6 +250,7 @@ changed the plan's front end in the same way as the findings above.
        finding 6) and 24 wrong bits of 136.
      - review cases of findings 6 and 7 at ss
      - Open. Doubling the isolating inverters and the NAND latch in the extracted netlist brings
-       the 30 mV case to 656 ps with no error, but not the 2 mV cases; the lane itself carries
-       PRBS7 with no error at ss with the whole front end drawn.
+       the 30 mV case to 656 ps with no error, but not the 2 mV cases (design run at ss). The lane
+       itself carries PRBS7 with no error at every corner with the whole front end drawn, and tt
+       and ff show none of these errors (clean-clone CI run of commit 8baa380).
      - blocks bench decks frontend300, frontend400 and deser2, listed in ``signoff/pending``.

@@ -175,9 +175,9 @@ Offset bench
   points by up to four bisection steps, because the trim gates settle for about 10 ns after the
   clock starts. Each decision keeps its own run from an operating point, and one run now serves
   the even and odd searches while their next inputs agree (26 to 36 runs a sample instead of 40,
-  half the CPU time, the same figures on 4 seeds). The offset after trim is thus the value about 1
-  ns after the clock starts. On seed 2 the odd slicer read 1.41 mV after 20 to 35 ns of running
-  against 0.16 mV at start.
+  half the CPU time, the same figures on 4 seeds, design runs on the slicer before it was
+  resized). The offset after trim is thus the value about 1 ns after the clock starts. On seed 2
+  the odd slicer read 1.41 mV after 20 to 35 ns of running against 0.16 mV at start.
 - **Smooth clock changed the codes.** A tanh clock with the same edge slope cut the time points by
   22% but changed two seeds' codes, because the slicer's offset depends on the edge's shape. The
   pulse clock stays.

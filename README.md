@@ -89,13 +89,12 @@ scan or marker fails is flagged and masked.
 ## Results
 
 The figures below are as printed by the `blocks`, `lane`, `offset` and `logic` benches and by
-`signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 5a8780d (`make test`,
-which ended `SIGNOFF OPEN` on both configurations, as did the run of commit 53b5651 with the
-same figures; `autswing` fails only the flow rows and
-`rx_frontend` only the slicer's hysteresis row, all on the pending list). In that run the lane,
-blocks and offset benches simulate rx_term and rx_preamp extracted from their layouts and every
-other cell, rx_slicer included, as its schematic (xschem netlists with junction areas, and
-estimated wire loads between the cells). Figures marked "model" come from the real-number model.
+`signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 8baa380 (`make test`).
+`autswing` ended `SIGNOFF OPEN`, failing only the flow rows, which are on the pending list, and
+`rx_frontend` ended `SIGNOFF PASS`. In that run the lane, blocks and offset benches simulate
+rx_term, rx_preamp and rx_slicer extracted from their layouts and every other cell as its
+schematic (xschem netlists with junction areas, and estimated wire loads between the cells).
+Figures marked "model" come from the real-number model.
 The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns preamble, on the codes
 that the logic found on model lane 0 at the same corner; a run of 152 bits proves no low error
 rate. A limit marked "plan" is a target of the architecture, and "project" a row of
@@ -103,67 +102,75 @@ rate. A limit marked "plan" is a target of the architecture, and "project" a row
 
 ### Drawn front end (signoff/rx_frontend.toml, every cell extracted)
 
+`signoff run signoff/rx_frontend.toml` in the clean-clone CI run of commit 8baa380 ends
+`SIGNOFF PASS`: DRC and LVS clean on all three cells and every row met at every corner.
+
 | row | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | rx_term differential resistance at the trim code nearest 100 ohm (ohm) | 101.13 (code 4) | 102.22 (code 7) | 97.06 (code 2) | 95 to 105 |
-| rx_preamp -3 dB bandwidth, lower of pad CM 300 and 400 mV (GHz) | 2.10 | 1.74 | 2.55 | 1.5 |
+| rx_preamp -3 dB bandwidth, lower of pad CM 300 and 400 mV (GHz) | 2.20 | 1.83 | 2.68 | 1.5 |
 | rx_preamp gain at pad CM 300 / 400 mV, same deck | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
-| rx_slicer hysteresis, trim at code 32 (mV) | 15.6 | no flip within +-20 mV | 0.15 | 1, listed in pending |
-| rx_slicer input threshold (mV) | -6.1 | | -7.0 | |
+| rx_slicer hysteresis, trim at code 32 (mV) | 0.40 | 0.65 | 0.25 | 1 |
+| rx_slicer input threshold (mV) | 0.00 | 0.10 | -0.03 | |
 
 ### Extracted against schematic
 
-The extracted column is the CI run above. The schematic column of the first four rows is a
-design run of the same decks on the current schematics (`signoff sim signoff/rx_frontend.toml
-BENCH --corner C --schematic`); the rest of the schematic column is the clean-clone CI run of
-commit cf85c1b, before the preamp's load units were shortened from 6.8 to 4.4 um for the drawn
-cell, so those rows compare two designs as well as two netlists. "Lane" rows run rx_term and
-rx_preamp extracted and rx_slicer as its schematic.
+The extracted column is the clean-clone CI run of commit 8baa380, with all three cells drawn in
+every bench. In the schematic column, the termination and preamp rows are design runs of the
+same decks on the current schematics (`signoff sim signoff/rx_frontend.toml BENCH --corner C
+--schematic`), the hysteresis row is the same command on the resized slicer's schematic, and the
+ss clock to q is a design run of the front-end deck on the extracted netlist with the slicer's
+schematic put back. The rest of the schematic column is the clean-clone CI run of commit
+cf85c1b, before the preamp's load units were shortened and before the slicer was resized and
+drawn, so those rows compare two designs as well as two netlists.
 
 | figure | tt extracted / schematic | ss extracted / schematic | ff extracted / schematic |
 |---|---|---|---|
 | termination after trim (ohm) | 101.13 / 101.46 | 102.22 / 102.59 | 97.06 / 97.29 |
 | preamp gain at pad CM 300 mV | 2.32 / 2.30 | 2.01 / 2.00 | 2.53 / 2.50 |
-| preamp bandwidth, both slicers as load (GHz) | 2.10 / 4.11 | 1.74 / 3.46 | 2.55 / 5.04 |
-| slicer hysteresis (mV) | 15.6 / 0.70 | no flip / 0.75 | 0.15 / 0.35 |
-| slicer clock to q, 30 mV pad step (ps), lane slicer schematic | 461 / 459 | 604 / 597 | 362 / 360 |
-| eye at the pads: height (mV) / width (UI), lane | 161.2 / 0.89 against 157.9 / 0.89 | 159.8 / 0.85 against 160.3 / 0.85 | 159.4 / 0.91 against 159.8 / 0.91 |
-| eye at the slicer input: height (mV) / width (UI), lane | 376.4 / 0.89 against 417.7 / 0.89 | 301.7 / 0.84 against 331.8 / 0.85 | 409.9 / 0.91 against 464.6 / 0.92 |
+| preamp bandwidth, both slicers as load (GHz) | 2.20 / 4.11 | 1.83 / 3.46 | 2.68 / 5.04 |
+| slicer hysteresis (mV) | 0.40 / 0.40 | 0.65 / 0.55 | 0.25 / 0.25 |
+| slicer clock to q, 30 mV pad step (ps) | 535 / 459 (cf85c1b) | 722 / 600 | 409 / 360 (cf85c1b) |
+| eye at the pads: height (mV) / width (UI), lane | 161.2 / 0.89 against 157.9 / 0.89 | 159.7 / 0.85 against 160.3 / 0.85 | 159.4 / 0.91 against 159.8 / 0.91 |
+| eye at the slicer input: height (mV) / width (UI), lane | 363.6 / 0.89 against 417.7 / 0.89 | 293.0 / 0.84 against 331.8 / 0.85 | 400.3 / 0.91 against 464.6 / 0.92 |
 | PRBS7 bit errors / bits compared, lane | 0 / 152 against 0 / 152 | 0 / 152 against 0 / 152 | 0 / 152 against 0 / 152 |
-| energy per bit (pJ/bit), lane | 3.28 against 3.04 | 2.86 against 2.69 | 3.80 against 3.52 |
-| offset after trim, worst of 30 samples even / odd (mV), at tt only | 2.04 / 2.36 against 1.73 / 2.36 | | |
+| energy per bit (pJ/bit), lane | 3.39 against 3.04 | 2.95 against 2.69 | 3.92 against 3.52 |
+| offset after trim, worst of 30 samples even / odd (mV), at tt only | 1.73 / 2.04 against 1.73 / 2.36 | | |
 
 The preamp's bandwidth halves when drawn: its own drain and rail wiring (about 14 fF a side)
-and the drawn slicers' inputs (about 6 fF each) load its outputs, and the schematic deck carries
-only the 8 fF route between the cells. The slicer's hysteresis fails drawn for the reason given in
-`doc/failures.rst` and `signoff/pending`.
+and the drawn slicers' inputs (about 5 fF each) load its outputs, and the schematic deck carries
+only the 8 fF route between the cells. The drawn slicer meets its hysteresis row, but at ss it
+resolves later than its schematic, which the front-end and deserialiser decks show at ss
+(`signoff/pending`, rows slicer-drawn-speed and slicer-small-step).
 
 ### Lane (transistors, with the aggressor switching)
+
+Clean-clone CI run of commit 8baa380, with rx_term, rx_preamp and rx_slicer extracted.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 |
-| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.8 / 0.85 | 159.4 / 0.91 | 30 mV and 0.6 UI at ss |
-| eye at the slicer input: height (mV) / width (UI) | 376.4 / 0.89 | 301.7 / 0.84 | 409.9 / 0.91 | |
-| model's eye at the slicer input, same bits and window (mV / UI) | 366.3 / 0.90 | 307.8 / 0.84 | 394.4 / 0.92 | |
-| model against transistors: height / width error (%) | 2.7 / 0.59 | 2.0 / 0.26 | 3.8 / 0.62 | 20 |
-| codes from model lane 0: delay / even trim / odd trim | 33 / 32 / 32 | 10 / 32 / 32 | 57 / 32 / 32 | |
-| slicer decisions from the eye centre (UI) | 0.048 | 0.046 | 0.070 | 0.1 (project) |
-| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.28 | 2.86 | 3.80 | 16 at tt (stretch 10) |
-| of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.76 / 0.37 | 0.93 / 0.13 / 1.47 / 0.33 | 1.10 / 0.16 / 2.11 / 0.43 | |
+| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.7 / 0.85 | 159.4 / 0.91 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 363.6 / 0.89 | 293.0 / 0.84 | 400.3 / 0.91 | |
+| model's eye at the slicer input, same bits and window (mV / UI) | 365.9 / 0.90 | 296.5 / 0.84 | 394.3 / 0.92 | |
+| model against transistors: height / width error (%) | 0.63 / 0.50 | 1.2 / 0.57 | 1.5 / 0.68 | 20 |
+| codes from model lane 0: delay / even trim / odd trim | 32 / 32 / 32 | 9 / 32 / 32 | 56 / 32 / 32 | |
+| slicer decisions from the eye centre (UI) | 0.040 | 0.029 | 0.068 | 0.1 (project) |
+| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.39 | 2.95 | 3.92 | 16 at tt (stretch 10) |
+| of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.86 / 0.37 | 0.93 / 0.13 / 1.56 / 0.33 | 1.10 / 0.16 / 2.23 / 0.43 | |
 
 The decision instant is the slicer's clock-pin falling edge plus its aperture offset measured
-at the corner (68, 71 and 50 ps).
+at the corner (78, 85 and 59 ps).
 
 ### Training and model
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| training cycles of eight lanes (model) | 8,716 | 8,736 | 8,739 | 20,000 |
-| eye width at 1e-12, estimate (model) | 0.879 | 0.823 | 0.908 | 0.5 (stretch) |
-| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.65 / 0.38 | 0.72 / 0.56 | 0.59 / 0.29 | |
+| training cycles of eight lanes (model) | 8,716 | 8,751 | 8,739 | 20,000 |
+| eye width at 1e-12, estimate (model) | 0.879 | 0.820 | 0.908 | 0.5 (stretch) |
+| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.60 / 0.38 | 0.66 / 0.56 | 0.54 / 0.29 | |
 | one UI in delay codes (per-part register) | 36.7 | 32.4 | 40.7 | |
-| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.8 / -26.8 / -2.3 | -16.7 / -60.2 / -2.7 | -26.7 / -15.0 / -2.0 | |
+| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.8 / -27.1 / -2.2 | -17.0 / -60.7 / -2.6 | -27.1 / -15.1 / -1.5 | |
 
 The logic bench (`logic`, RTL around eight model lanes on the nominal parameters, and the reset
 test in Icarus) ran 18 cases with 0 failures. The logic fault (`tests/faults/logic_wrap_rule.patch`,
@@ -173,12 +180,16 @@ the UI-wrap rule of deskew dropped) was caught by the same bench, and the layout
 
 | figure | even slicer | odd slicer | limit |
 |---|---|---|---|
-| offset at the pads before trim: sigma / range (mV) | 8.40 / -14.3 to 29.4 | 9.86 / -18.7 to 14.9 | printed |
-| offset at the pads after trim, worst (mV) | 2.04 | 2.36 | 8 |
-| trim codes found | 21 to 52 | 19 to 42 | |
-| samples whose decision changes between the final code and its neighbour | 26 of 30 | 27 of 30 | listed in pending |
+| offset at the pads before trim: sigma / range (mV) | 8.40 / -18.1 to 14.3 | 6.61 / -13.4 to 11.8 | printed |
+| offset at the pads after trim, worst (mV) | 1.73 | 2.04 | 8 |
+| trim codes found | 19 to 41 | 22 to 39 | |
+| samples whose decision changes between the final code and its neighbour | 26 of 30 | 26 of 30 | listed in pending |
 | clock duty error: mean / sigma / worst (ps) | 2.3 / 4.1 / 9.5 | | 50 (project) |
 | clock lane preamp DC offset at the pads, sigma (mV) | 4.24 | | 2 (plan), listed in pending |
+
+The bench reads each decision about 1 ns after its run's clock starts, so these are start-up
+offsets; the trim gates settle for about 10 ns, and the offset in operation is not measured
+(listed in pending).
 
 ### Blocks (transistors)
 
@@ -190,19 +201,22 @@ the UI-wrap rule of deskew dropped) was caught by the same bench, and the layout
 | termination after trim (ohm) | 101.1 | 102.2 | 97.1 | |
 | delay line: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
 | delay line: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
-| CM loop phase margin, DAC code 0 / 31 (degrees) | 101 / 108 | 102 / 113 | 103 / 108 | 60 (plan) |
+| CM loop phase margin, DAC code 0 / 31 (degrees) | 101 / 108 | 101 / 113 | 103 / 108 | 60 (plan) |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | |
 | package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
 | clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | |
-| preamp gain at pad CM 300 / 400 mV, schematic slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
-| preamp bandwidth at pad CM 300 / 400 mV, schematic slicers as load (GHz) | 2.80 / 2.78 | 2.38 / 2.32 | 3.43 / 3.40 | |
-| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 461 | 0 / 604 | 0 / 362 | |
-| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 2 / 2 | 0 / 0 | listed in pending |
-| slicer hysteresis, schematic (mV) | 0.70 | 0.75 | 0.35 | |
-| slicer trim: largest step at the pads (mV) / range (mV) | 2.50 / +51, -48 | 2.50 / +58, -52 | 1.75 / +47, -46 | 2 mV step (plan), listed in pending |
-| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 266 / 210 | 0 / 196 / 278 | 0 / 316 / 166 | 50 ps slack (plan) |
-| deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 199 / 210 | 0 / 127 / 278 | 0 / 266 / 166 | 50 ps slack (plan) |
+| preamp gain at pad CM 300 / 400 mV, drawn slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
+| preamp bandwidth at pad CM 300 / 400 mV, drawn slicers as load (GHz) | 2.22 / 2.20 | 1.87 / 1.83 | 2.70 / 2.68 | |
+| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 535 | 2 / 722 | 0 / 409 | listed in pending |
+| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 5 / 5 | 0 / 0 | listed in pending |
+| slicer hysteresis, drawn (mV) | 0.40 | 0.65 | 0.25 | 1 |
+| slicer trim: largest step at the pads as read (mV) / range (mV) | 2.50 / +54, -49 | 2.50 / +59, -53 | 1.96 / +50, -48 | 2 mV step (plan), listed in pending |
+| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 213 / 210 | 0 / 135 / 278 | 0 / 279 / 166 | 50 ps slack (plan) |
+| deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 136 / 210 | 24 / 31 / 278 | 0 / 227 / 166 | 50 ps slack (plan), listed in pending |
+
+All figures are from the clean-clone CI run of commit 8baa380, with the three front-end cells
+extracted.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
@@ -226,12 +240,12 @@ corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time
   on a 2 mV input. Half-size PMOS neutralisers from each input-pair drain to the opposite input
   cancel the kick (`doc/failures.rst`).
 - Drawn, the preamp's load units are 4.4 um long (1.26 kohm) instead of 6.8 um, so that it keeps
-  its bandwidth with its own wiring and the drawn slicers as load. Its gain at ss fell from 2.27
-  to 2.01, and at ss the odd slicer now keeps its last decision on a 2 mV pad step; the largest
-  trim step referred to the pads reads 2.50 mV at tt and ss against the plan's 2 mV. Both are
-  listed in `signoff/pending`.
+  its bandwidth with its own wiring and the drawn slicers as load; its gain at ss fell from 2.27
+  to 2.01. The drawn slicer resolves later than its schematic at ss, and a 2 mV pad step there
+  now gives 5 wrong decisions of 10. The largest trim step reads 2.50 mV at tt and ss, which is
+  the trim deck's ceiling, against the plan's 2 mV. All three are listed in `signoff/pending`.
 - The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 4
-  even and 3 odd samples of 30 the decision did not change between the final code and its
+  even and 4 odd samples of 30 the decision did not change between the final code and its
   neighbour, which the logic's check would flag; the offset after trim is within the limit in
   every sample. This stays listed until it is understood.
 - The model's slicer-input eye agrees with the transistors' within 5% because it carries three
@@ -252,8 +266,9 @@ The project needs the `signoff` command (installed on the design machines); it r
 at the typical, slow and fast corners and holds every figure to the locked limits in
 `signoff/autswing.limits.toml` and the project's rows in `signoff/autswing.toml`, and the drawn
 cells to DRC, LVS and `signoff/rx_frontend.limits.toml` through `signoff/rx_frontend.toml`. Only
-a run whose last line is `SIGNOFF PASS` is signed off. Today both runs end `SIGNOFF OPEN`:
-everything that fails is on the pending list.
+a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff/rx_frontend.toml` ends
+`SIGNOFF PASS` and `signoff/autswing.toml` ends `SIGNOFF OPEN`: everything that fails is on the
+pending list.
 
 ## Set-up
 
@@ -266,7 +281,7 @@ make gds                        # the drawn front-end cells, from layout/*.tcl i
 make layout                     # the same, then Magic's DRC, signoff extract (LVS) and doc/layout_*.png
 make model                      # Verilator builds of the model and the logic bench, the Icarus reset test
 make logic                      # the logic bench and the reset test
-make lane CORNER=tt_25C_1v80    # the transistor lane at one corner (about 20 CPU minutes)
+make lane CORNER=tt_25C_1v80    # the transistor lane at one corner (about 30 CPU minutes)
 make blocks CORNER=ss_125C_1v71 # trims, model parameters, block benches and training at one corner
 make sweeps                     # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
 make test                       # unit tests, then signoff run on both configurations
