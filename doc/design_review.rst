@@ -250,7 +250,8 @@ changed the plan's front end in the same way as the findings above.
        finding 6) and 24 wrong bits of 136.
      - review cases of findings 6 and 7 at ss
      - Open. Doubling the isolating inverters and the NAND latch in the extracted netlist brings
-       the 30 mV case to 656 ps with no error, but not the 2 mV cases (design run at ss). The lane
+       the 30 mV case to 656 ps with no error, but not the 2 mV cases (design run at ss), where
+       the other slicer's kick on the shared preamp output appears to cancel the input. The lane
        itself carries PRBS7 with no error at every corner with the whole front end drawn, and tt
        and ff show none of these errors (clean-clone CI run of commit 8baa380).
      - blocks bench decks frontend300, frontend400 and deser2, listed in ``signoff/pending``.

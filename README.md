@@ -242,7 +242,8 @@ corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time
 - Drawn, the preamp's load units are 4.4 um long (1.26 kohm) instead of 6.8 um, so that it keeps
   its bandwidth with its own wiring and the drawn slicers as load; its gain at ss fell from 2.27
   to 2.01. The drawn slicer resolves later than its schematic at ss, and a 2 mV pad step there
-  now gives 5 wrong decisions of 10. The largest trim step reads 2.50 mV at tt and ss, which is
+  now gives 5 wrong decisions of 10, where the other slicer's kick on the shared preamp output
+  appears to cancel the input. The largest trim step reads 2.50 mV at tt and ss, which is
   the trim deck's ceiling, against the plan's 2 mV. All three are listed in `signoff/pending`.
 - The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 4
   even and 4 odd samples of 30 the decision did not change between the final code and its
