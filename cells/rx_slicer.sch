@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 20 -630 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 lab=ck}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {clocked tail, on while ck is low; 18 um so a small input resolves within the 460 ps evaluation at ss with the drawn wiring} 60 -610 0 0 0.2 0.2 {}
+T {clocked tail, on while ck is low; 18 um so the core keeps its speed at ss against the drawn wiring} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2 W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

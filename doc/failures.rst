@@ -299,11 +299,12 @@ Drawn front end
   neutraliser, cross-coupled PMOS, oa), the NMOS devices as a second column below, and the
   inverter, NAND latch and driver as one NMOS and one PMOS strip under the core, with short
   local-interconnect links. Extracted wiring fell to pa 1.4, oa 2.85, sa 0.9, latch 2.45 to 2.5
-  and tail 4.0 fF, and the hysteresis to 0.65, 0.40 and 0.25 mV at ss, tt and ff. The input pair
+  and tail 4.0 fF, and the hysteresis to 0.65, 0.40 and 0.25 mV at ss, tt and ff (clean-clone
+  CI run of commit 8baa380). The input pair
   is mirror-symmetric in the two columns rather than interdigitated, there are no end dummies,
   and no tap ring runs between the PMOS and NMOS cores, because each would lengthen pa or oa.
 - **Third drawing's offset.** The first clean version of the third drawing had a 9.4 mV threshold
-  at ss against 0.95 mV in the schematic. inp and inn ran on metal 3 at different heights (0.23
+  at ss against 0.95 mV in the schematic (design runs of the hysteresis deck). inp and inn ran on metal 3 at different heights (0.23
   against 0.14 fF to ck), and the reset clock's metal 3 ran under ob's crossing wire (0.25
   against 0.20 fF to ob). The inputs now cross on metal 3 and metal 4 alike, and the reset clock
   runs clear of the crossing; the threshold is 0.1 mV at ss.
