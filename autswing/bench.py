@@ -270,6 +270,8 @@ def received_bits(waves, vdd, start):
     edges = measure.crossings(waves["time"], waves["ck250"], vdd / 2, SAMPLE_EDGE)
     edges = edges[edges > start] + SAMPLE_DELAY
     edges = edges[edges < waves["time"][-1]]
+    if edges.size == 0:
+        raise BenchError(f"lane: no ck250 edge to read the deserialiser at after {start * 1e9:.3g} ns")
     bits = []
     for instant in edges:
         for lane in range(8):
@@ -281,15 +283,22 @@ def decisions(waves, vdd, start):
     """Decision instants of both slicers: the falling edges of their clock pins."""
     even = measure.crossings(waves["time"], waves["ckb"], vdd / 2, -1)
     odd = measure.crossings(waves["time"], waves["cka"], vdd / 2, -1)
-    return even[even > start], odd[odd > start]
+    even, odd = even[even > start], odd[odd > start]
+    if even.size == 0 or odd.size == 0:
+        raise BenchError(f"lane: {even.size} ckb and {odd.size} cka falling edges after {start * 1e9:.3g} ns")
+    return even, odd
 
 
 def supply_powers(supplies, vdd, start, stop):
     time = supplies["time"]
     keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2 or time[keep][-1] <= time[keep][0]:
+        raise BenchError(f"lane: {np.count_nonzero(keep)} supply samples from {start * 1e9:.3g} to {stop * 1e9:.3g} ns")
     powers = {}
     for name in SUPPLIES:
         average = np.trapezoid(supplies[name][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+        if not np.isfinite(average):
+            raise BenchError(f"lane: the current of {name} is not a number")
         powers[name] = -vdd * average
     return powers
 
@@ -297,6 +306,8 @@ def supply_powers(supplies, vdd, start, stop):
 def centring_error(instants, centre):
     """Worst distance of the decision instants from the eye centre, in UI (modulo one UI)."""
     offsets = [((instant - centre + UI / 2) % UI - UI / 2) / UI for instant in instants]
+    if not offsets or not np.all(np.isfinite(offsets)):
+        raise BenchError(f"lane: {len(offsets)} decision instants, or some that are not numbers")
     return max(abs(offset) for offset in offsets)
 
 

@@ -70,13 +70,20 @@ def sample_bits(time, value, instants, threshold):
     instants = np.asarray(instants, dtype=float)
     if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
         raise MeasureError("sampling instant outside the waveform")
-    return [int(level > threshold) for level in np.interp(instants, time, value)]
+    levels = np.interp(instants, time, value)
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a sampled level is not a number")
+    return [int(level > threshold) for level in levels]
 
 
 def crossings(time, value, threshold=0.0, direction=0):
     """Times where VALUE crosses THRESHOLD (direction +1 rising, -1 falling, 0 both)."""
     time = np.asarray(time, dtype=float)
     above = np.asarray(value, dtype=float) - threshold
+    if time.shape != above.shape or time.size < 2:
+        raise MeasureError(f"a waveform needs two or more (time, value) pairs, not {time.size} times and {above.size} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(above))):
+        raise MeasureError("the waveform holds values that are not numbers")
     sign = above > 0
     index = np.nonzero(sign[1:] != sign[:-1])[0]
     if direction > 0:

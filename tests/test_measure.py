@@ -59,6 +59,35 @@ def test_prbs7_period_and_balance():
     assert len(set(tuple(bits[index:index + 7]) for index in range(127))) == 127
 
 
+# CROSSINGS AND SAMPLES
+def test_crossings_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([-1.0, 3.0, 1.0, -3.0, 1.0])
+    assert list(measure.crossings(time, value, 0.0, +1)) == pytest.approx([0.25, 3.75])
+    assert list(measure.crossings(time, value, 0.0, -1)) == pytest.approx([2.25])
+    assert list(measure.crossings(time, value, 2.0)) == pytest.approx([0.75, 1.5])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [1.0, -1.0]),
+    ([0.0, 1.0, 2.0], [1.0, np.nan, -1.0]),
+    ([0.0, np.nan, 2.0], [1.0, -1.0, 1.0]),
+])
+def test_crossings_of_a_garbled_waveform_fail(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.0)
+
+
+def test_sampling_a_level_that_is_not_a_number_fails():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.8, np.nan, 1.8])
+    assert measure.sample_bits(time, value, [0.2, 0.9], 0.9) == [0, 1]
+    with pytest.raises(measure.MeasureError):
+        measure.sample_bits(time, value, [0.9, 2.5], 0.9)
+
+
 # EYE
 def test_eye_of_clean_nrz():
     bits = prbs(7, 127)
@@ -67,6 +96,16 @@ def test_eye_of_clean_nrz():
     assert height == pytest.approx(0.080, rel=0.02)
     assert width == pytest.approx(1.0, abs=0.01)
     assert 0.45 * UI < centre % UI < 0.55 * UI
+
+
+@pytest.mark.parametrize("start, centre", [(4 * UI, 4.8 * UI), (4.55 * UI, 5.8 * UI)])
+def test_eye_centre_is_half_a_ui_after_the_crossings(start, centre):
+    bits = prbs(7, 127)
+    time, value = nrz(bits, 0.040, 60e-12, skew=lambda slot: 0.3 * UI)
+    height, width, found = measure.eye(time, value, UI, start, 120 * UI, bits, 8)
+    assert found == pytest.approx(centre, abs=0.01 * UI)
+    assert height == pytest.approx(0.080, rel=0.02)
+    assert width == pytest.approx(1.0, abs=0.01)
 
 
 def test_eye_width_follows_crossing_spread():
