@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 from . import corners
+from .bench import cpu_seconds
 
 ROOT = corners.ROOT
 BENCH = ROOT / "build" / "logic" / "Vtb_autswing"
@@ -16,6 +17,7 @@ TIMEOUT = 900
 CASE = re.compile(r"^case (\S+) (pass|FAIL: .*)$")
 COUNT = re.compile(r"^(failures|cases) = (\d+)$")
 UNKNOWN = re.compile(r"^reset_unknown_outputs = (\d+)$")
+DATA_WORDS = re.compile(r"^reset_data_words = (\d+)$")
 
 
 class LogicError(RuntimeError):
@@ -59,12 +61,23 @@ def bench_cases(lines):
     return results
 
 
-def reset_case(lines):
-    found = [int(match.group(1)) for match in map(UNKNOWN.match, (line.strip() for line in lines)) if match]
+def printed(lines, pattern, name):
+    found = [int(match.group(1)) for match in map(pattern.match, (line.strip() for line in lines)) if match]
     if len(found) != 1:
-        raise LogicError("the reset test printed no reset_unknown_outputs")
-    unknown = found[0]
-    return "pass" if unknown == 0 else f"FAIL: {unknown} output bits unknown after reset"
+        raise LogicError(f"the reset test printed no single {name}")
+    return found[0]
+
+
+def reset_case(lines):
+    """The reset test passes with no unknown output and a run that reached data words."""
+    unknown = printed(lines, UNKNOWN, "reset_unknown_outputs")
+    words = printed(lines, DATA_WORDS, "reset_data_words")
+    misses = []
+    if unknown != 0:
+        misses.append(f"{unknown} output bits unknown after reset")
+    if words == 0:
+        misses.append("no data word after the release")
+    return "pass" if not misses else "FAIL: " + "; ".join(misses)
 
 
 def main(argv=None):
@@ -80,6 +93,7 @@ def main(argv=None):
         print(f"case {name} {result}")
     print(f"failures = {sum(1 for result in results.values() if result != 'pass')}")
     print(f"cases = {len(results)}")
+    print(f"cpu_s = {cpu_seconds():.6g}")
     return 0
 
 

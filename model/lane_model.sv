@@ -27,9 +27,7 @@ module lane_model
   localparam int EDGES = 64;
   localparam real SHORTEST_PULSE_PS = 150.0;
 
-  // untrimmed slicer offset sigma at the slicer input and skew range of lanes 1 to 7
-  localparam real OFFSET_SIGMA_MV = 9.0;
-  localparam real SKEW_RANGE_PS = 150.0;
+  localparam real SKEW_RANGE_PS = 150.0;   // seeded skew of lanes 1 to 7, either way
 
   lane_wave wave;
   random_source noise_source;
@@ -60,8 +58,8 @@ module lane_model
     noise_source = new(SEED, LANE, 1);
     jitter_source = new(SEED, LANE, 2);
     lane_source = new(SEED, LANE, 0);
-    seeded_offset_mv[0] = OFFSET_SIGMA_MV * lane_source.normal();
-    seeded_offset_mv[1] = OFFSET_SIGMA_MV * lane_source.normal();
+    seeded_offset_mv[0] = OFFSET_SIGMA_PADS_MV * preamp_gain * lane_source.normal();
+    seeded_offset_mv[1] = OFFSET_SIGMA_PADS_MV * preamp_gain * lane_source.normal();
     seeded_skew_ps = SKEW_RANGE_PS * (2.0 * lane_source.uniform() - 1.0);
     if (LANE == 0) begin
       seeded_offset_mv = '{0.0, 0.0};

@@ -10,6 +10,7 @@ package lane_pkg;
 
   // Each top reads only some of the parameters.
   /* verilator lint_off UNUSEDSIGNAL */
+  /* verilator lint_off UNUSEDPARAM */
 
   // NOMINAL PARAMETERS
   // Used when no +model_dir is given. They follow the schematic lane at tt: 80 mV far-end
@@ -51,6 +52,11 @@ package lane_pkg;
 
   localparam real NOMINAL_DELAY_STEP_PS = 13.6;
 
+  // Untrimmed slicer offset sigma at the pads of seeded lanes, referred to the slicer input by
+  // preamp_gain. It is nominal because the model reads no other bench's results; the offset
+  // bench holds the measured sigma to at most this value.
+  localparam real OFFSET_SIGMA_PADS_MV = 10.0;
+
   // TABLES
   real pulse_mv [MAX_POINTS];
   real xtalk_mv [MAX_POINTS];
@@ -65,6 +71,7 @@ package lane_pkg;
   bit loaded;
   string source;
 
+  /* verilator lint_on UNUSEDPARAM */
   /* verilator lint_on UNUSEDSIGNAL */
 
   // NUMBERS

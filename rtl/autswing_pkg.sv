@@ -14,15 +14,23 @@ package autswing_pkg;
   localparam int TX_DATA_START = 16384;
 
   // RX TIMELINE, CORE CYCLES FROM THE RX RESET
+  // The window for the marker is the intersection over the lanes of each lane's latency plus
+  // or minus GUARD, so every lane trains for a reset skew up to GUARD - LATENCY_SPREAD and
+  // flags beyond GUARD. The scan is moved by the same latencies, so no code sees idle or
+  // framing words at any skew that is taken.
   localparam int GUARD = 1024;
+  // TX marker cycle to the RX cycle that takes it, at zero reset skew (logic bench case reset_skew_0)
+  localparam int LATENCY_MIN = 8;
+  localparam int LATENCY_MAX = 8;
+  /* verilator lint_off UNUSEDPARAM */
+  localparam int LATENCY_SPREAD = 0;
+  /* verilator lint_on UNUSEDPARAM */
   localparam int CAL_DEADLINE = 1024;
-  localparam int SCAN_START = TX_PRBS_START + GUARD;
-  localparam int SCAN_DEADLINE = TX_FRAMING_START - GUARD;
+  localparam int SCAN_START = TX_PRBS_START + GUARD + LATENCY_MAX;
+  localparam int SCAN_DEADLINE = TX_FRAMING_START - GUARD + LATENCY_MIN;
   localparam int FRAMING_START = SCAN_DEADLINE;
-  // The marker may arrive this many cycles after its TX cycle (serializer, line, deserialiser, lane_fifo).
-  localparam int PIPELINE_CYCLES = 32;
-  localparam int MARKER_EARLIEST = TX_MARKER_CYCLE - GUARD;
-  localparam int MARKER_LATEST = TX_MARKER_CYCLE + GUARD + PIPELINE_CYCLES;
+  localparam int MARKER_EARLIEST = TX_MARKER_CYCLE + LATENCY_MAX - GUARD;
+  localparam int MARKER_LATEST = TX_MARKER_CYCLE + LATENCY_MIN + GUARD;
   localparam int HOLD_LIMIT = 2;
 
   // TRAINING

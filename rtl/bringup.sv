@@ -36,8 +36,8 @@ module bringup
   assign scan_start = rx_cycle == 16'(SCAN_START);
   assign scan_deadline = rx_cycle == 16'(SCAN_DEADLINE);
   assign framing_start = rx_cycle == 16'(FRAMING_START);
-  assign marker_open = rx_cycle >= 16'(MARKER_EARLIEST);
-  assign marker_deadline = rx_cycle == 16'(MARKER_LATEST);
+  assign marker_open = rx_cycle >= 16'(MARKER_EARLIEST) && rx_cycle <= 16'(MARKER_LATEST);
+  assign marker_deadline = rx_cycle == 16'(MARKER_LATEST + 1);
 
   // ALIGNMENT
   // Lanes that show their marker stop reading lane_fifo. When every active lane has shown it

@@ -56,8 +56,8 @@ module rx_lane
 
   assign lane_clk = ~rx_clk;
 
-  reset_sync lane_reset_sync (.clk(lane_clk), .reset_in(reset || lane_restart), .reset_out(lane_reset));
-  reset_sync write_reset_sync (.clk(lane_clk), .reset_in(reset || fifo_reset), .reset_out(write_reset));
+  reset_sync lane_reset_sync (.clk(lane_clk), .reset_in(lane_restart), .reset_out(lane_reset));
+  reset_sync write_reset_sync (.clk(lane_clk), .reset_in(fifo_reset), .reset_out(write_reset));
 
   rx_gearbox gearbox (
     .lane_clk(lane_clk), .lane_reset(lane_reset), .rx_word(rx_word), .slip_gray(slip_gray),
@@ -80,22 +80,25 @@ module rx_lane
   lane_fifo fifo (
     .write_clk(lane_clk), .write_reset(write_reset), .write_enable(gear_strobe),
     .write_data(gear_word), .overflow(overflow),
-    .read_clk(clk), .read_reset(reset || fifo_reset), .read_enable(pop),
+    .read_clk(clk), .read_reset(fifo_reset), .read_enable(pop),
     .read_valid(head_valid), .read_data(head), .level(level)
   );
 
-  // The step back from code 63 to the final code can swallow a lane clock period, so the
-  // deserialiser divider and the gearbox restart with lane_fifo after the final code.
-  assign fifo_reset = read_state == RESTART;
-  assign lane_restart = fifo_reset && scan_done;
-  assign deser_reset = reset || lane_restart;
+  assign deser_reset = lane_restart;
   assign pop = released ? data_pop && active : read_state == STREAM && head_valid && !marker_seen;
   assign word_valid = pop && !released;
 
+  // RESTARTS
+  // Both resets are flops that follow read_state's RESTART, so the asynchronous resets of the
+  // lane clock side never see a decode glitch. The step back from code 63 to the final code
+  // can swallow a lane clock period, so the deserialiser divider and the gearbox restart with
+  // lane_fifo after the final code.
   always_ff @(posedge clk) begin
     if (reset) begin
       read_state <= RESTART;
       restart_count <= '0;
+      fifo_reset <= 1'b1;
+      lane_restart <= 1'b1;
       overflow_meta <= 1'b0;
       overflow_sync <= 1'b0;
     end else begin
@@ -104,11 +107,17 @@ module rx_lane
       if (delay_write) begin
         read_state <= RESTART;
         restart_count <= '0;
+        fifo_reset <= 1'b1;
+        lane_restart <= scan_done;
       end else begin
         case (read_state)
           RESTART: begin
             restart_count <= restart_count + 2'd1;
-            if (restart_count == 2'(RESTART_CYCLES - 1)) read_state <= FILL;
+            if (restart_count == 2'(RESTART_CYCLES - 1)) begin
+              read_state <= FILL;
+              fifo_reset <= 1'b0;
+              lane_restart <= 1'b0;
+            end
           end
           FILL: if (level >= 4'(START_LEVEL)) read_state <= STREAM;
           default: ;

@@ -10,8 +10,8 @@ module tb_autswing;
   localparam real FAST_STEP_PS = 9.5;
 
   // CLOCKS
-  // tx_clk rises half its period after each core clock edge (the mesochronous phase that
-  // tx_gearbox expects).
+  // tx_clk rises at 2 ns and every 4 ns after, half its period from each core clock edge at
+  // 4 ns and every 8 ns after: the mesochronous phase that tx_gearbox is built for.
   logic clk = 1'b0;
   logic tx_clk = 1'b0;
 
@@ -19,7 +19,10 @@ module tb_autswing;
 
   initial begin
     #2000;
-    forever #2000 tx_clk = ~tx_clk;
+    forever begin
+      tx_clk = ~tx_clk;
+      #2000;
+    end
   end
 
   // DEVICE
@@ -124,6 +127,15 @@ module tb_autswing;
   int all_trained_cycle = -1;
   bit run_active = 0;
 
+  // RX cycle at which each lane takes its marker, -1 until it does
+  int marker_cycle [LANES];
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : marker_watch
+    always @(posedge clk)
+      if (run_active && marker_cycle[lane] < 0 && dut.rx_lanes[lane].receiver.marker)
+        marker_cycle[lane] <= int'(dut.rx_cycle);
+  end
+
   always_comb begin
     for (int lane = 0; lane < LANES; lane++) tx_data[lane] = payload(lane, sent[lane]);
   end
@@ -197,6 +209,7 @@ module tb_autswing;
     ready_seen = '0;
     flag_seen = '0;
     all_trained_cycle = -1;
+    foreach (marker_cycle[lane]) marker_cycle[lane] = -1;
     if (rx_late >= 0) begin
       if (!hold_tx) tx_reset = 1'b0;
       repeat (rx_late) @(negedge clk);
@@ -344,8 +357,8 @@ module tb_autswing;
     $display("lane0_trim_odd = %0d", codes[1]);
     $display("lane0_delay_code = %0d", codes[2]);
     for (int lane = 0; lane < LANES; lane++) begin
-      $display("train lane %0d: trims %0d %0d, delay code %0d, slip %0d, status %h", lane, trim_even[lane],
-               trim_odd[lane], delay_code[lane], dut.slip[lane], dut.lane_status[lane]);
+      $display("train lane %0d: trims %0d %0d, delay code %0d, slip %0d, latency %0d, status %h", lane, trim_even[lane],
+               trim_odd[lane], delay_code[lane], dut.slip[lane], latency(lane), dut.lane_status[lane]);
       if ($test$plusargs("verbose")) show_maps(lane);
     end
     if (codes[0] != int'(trim_even[0]) || codes[1] != int'(trim_odd[0]) || codes[2] != int'(delay_code[0]))
@@ -356,14 +369,79 @@ module tb_autswing;
     finish_case("train");
   endtask
 
-  // With no reset skew the link carries PRBS15 in place of data words, checked on every lane.
-  task automatic case_reset_skew(string name, int rx_late, bit trains);
+  // LATENCY AND ZERO-SKEW CODES
+  // A lane's latency is the RX cycle at which it takes the marker less the marker's TX cycle,
+  // with both sides released together.
+  int zero_trim_even [LANES];
+  int zero_trim_odd [LANES];
+  int zero_delay_code [LANES];
+  bit zero_codes_known = 0;
+
+  function automatic int latency(int lane);
+    return marker_cycle[lane] < 0 ? -1 : marker_cycle[lane] - TX_MARKER_CYCLE;
+  endfunction
+
+  function automatic void record_zero_skew_codes();
+    for (int lane = 0; lane < LANES; lane++) begin
+      zero_trim_even[lane] = int'(trim_even[lane]);
+      zero_trim_odd[lane] = int'(trim_odd[lane]);
+      zero_delay_code[lane] = int'(delay_code[lane]);
+    end
+    zero_codes_known = 1;
+  endfunction
+
+  function automatic int code_distance(logic [5:0] code, int reference);
+    return int'(code) > reference ? int'(code) - reference : reference - int'(code);
+  endfunction
+
+  function automatic string skew_name(int rx_late);
+    if (rx_late == 0) return "reset_skew_0";
+    return $sformatf("reset_skew_%s%0d", rx_late < 0 ? "m" : "p", rx_late < 0 ? -rx_late : rx_late);
+  endfunction
+
+  task automatic check_flagged_at_marker(int rx_late);
+    if (ready_seen != '0) miss($sformatf("RX late by %0d: lanes %b reported ready", rx_late, ready_seen));
+    if (valid_started) miss($sformatf("RX late by %0d: rx_valid rose", rx_late));
+    for (int lane = 0; lane < LANES; lane++) begin
+      int status;
+      read_lane(lane, STATUS, status);
+      if (!status[STATUS_FLAG_MARKER])
+        miss($sformatf("RX late by %0d: lane %0d not flagged at the marker (status %h)", rx_late, lane, status));
+    end
+  endtask
+
+  // With no reset skew the link carries PRBS15 in place of data words, checked on every lane,
+  // and the lanes' latencies must be the package's. A skew that trains must give the codes of
+  // the zero-skew run, which is made first when this case runs alone. The model's noise and
+  // jitter streams run on from one run to the next, so a code may move by one between runs;
+  // delay codes are compared modulo one UI, since codes one UI apart sample the same point.
+  task automatic case_reset_skew(int rx_late, bit trains);
+    int lowest, highest;
     reason = "";
     clear_knobs();
+    if (rx_late != 0 && trains && !zero_codes_known) begin
+      start_run(0, no_delays(), 0);
+      run_until(LINK_RUN_CYCLES);
+      record_zero_skew_codes();
+    end
     if (rx_late == 0) pattern_value = 16'h000A;
     start_run(rx_late, no_delays(), 0);
     run_until(LINK_RUN_CYCLES);
     pattern_value = '0;
+    if (rx_late == 0) begin
+      lowest = 1 << 30;
+      highest = -1;
+      for (int lane = 0; lane < LANES; lane++) begin
+        $display("%s lane %0d: latency %0d cycles at delay code %0d, slip %0d", skew_name(rx_late), lane, latency(lane),
+                 delay_code[lane], dut.slip[lane]);
+        if (latency(lane) < lowest) lowest = latency(lane);
+        if (latency(lane) > highest) highest = latency(lane);
+      end
+      if (lowest != LATENCY_MIN || highest != LATENCY_MAX || LATENCY_SPREAD != LATENCY_MAX - LATENCY_MIN)
+        miss($sformatf("latencies %0d to %0d cycles, the package holds %0d to %0d with a spread of %0d", lowest, highest,
+                       LATENCY_MIN, LATENCY_MAX, LATENCY_SPREAD));
+      record_zero_skew_codes();
+    end
     if (trains) begin
       check_link('1, 256);
       if (rx_late == 0)
@@ -374,16 +452,35 @@ module tb_autswing;
           if (errors != 0 || !status[STATUS_CHECK_LOCKED])
             miss($sformatf("lane %0d: PRBS15 checker %s, %0d errors", lane, status[STATUS_CHECK_LOCKED] ? "locked" : "not locked", errors));
         end
+      else
+        for (int lane = 0; lane < LANES; lane++) begin
+          $display("%s lane %0d: trims %0d %0d, delay code %0d; at zero skew %0d %0d, %0d", skew_name(rx_late), lane,
+                   trim_even[lane], trim_odd[lane], delay_code[lane], zero_trim_even[lane], zero_trim_odd[lane],
+                   zero_delay_code[lane]);
+          if (code_distance(trim_even[lane], zero_trim_even[lane]) > 1 || code_distance(trim_odd[lane], zero_trim_odd[lane]) > 1
+              || wrapped_distance(real'(delay_code[lane]), real'(zero_delay_code[lane]), real'(ui_codes_value)) > 1.0)
+            miss($sformatf("lane %0d: trims %0d %0d, delay code %0d, at zero skew %0d %0d, %0d", lane, trim_even[lane],
+                           trim_odd[lane], delay_code[lane], zero_trim_even[lane], zero_trim_odd[lane], zero_delay_code[lane]));
+        end
     end else begin
-      if (ready_seen != '0) miss($sformatf("lanes %b reported ready", ready_seen));
-      if (valid_started) miss("rx_valid rose");
-      for (int lane = 0; lane < LANES; lane++) begin
-        int status;
-        read_lane(lane, STATUS, status);
-        if (!status[STATUS_FLAG_MARKER]) miss($sformatf("lane %0d not flagged at the marker (status %h)", lane, status));
-      end
+      check_flagged_at_marker(rx_late);
     end
-    finish_case(name);
+    finish_case(skew_name(rx_late));
+  endtask
+
+  // A release of the RX 1,044 to 1,046 cycles first puts idle words into code 0 of the scan,
+  // which can move every centre (lane 0 from code 1 to 9) and still leave every lane ready;
+  // every lane must flag at the marker.
+  task automatic case_scan_on_idle();
+    reason = "";
+    clear_knobs();
+    for (int rx_late = -1044; rx_late >= -1046; rx_late--) begin
+      start_run(rx_late, no_delays(), 0);
+      run_until(LINK_RUN_CYCLES);
+      $display("scan_on_idle: RX late by %0d, lane 0 at delay code %0d, flagged lanes %b", rx_late, delay_code[0], lane_flag);
+      check_flagged_at_marker(rx_late);
+    end
+    finish_case("scan_on_idle");
   endtask
 
   // Slicer offsets beyond the trim: v_os = v_os0 - s (trim - 32) reaches +32 s and -31 s.
@@ -771,11 +868,14 @@ module tb_autswing;
     if (wanted("prbs")) case_prbs();
     if (wanted("registers")) case_registers();
     if (wanted("train")) case_train();
-    if (wanted("reset_skew_0")) case_reset_skew("reset_skew_0", 0, 1);
-    if (wanted("reset_skew_p1024")) case_reset_skew("reset_skew_p1024", 1024, 1);
-    if (wanted("reset_skew_m1024")) case_reset_skew("reset_skew_m1024", -1024, 1);
-    if (wanted("reset_skew_p1536")) case_reset_skew("reset_skew_p1536", 1536, 0);
-    if (wanted("reset_skew_m1536")) case_reset_skew("reset_skew_m1536", -1536, 0);
+    if (wanted(skew_name(0))) case_reset_skew(0, 1);
+    if (wanted(skew_name(GUARD - LATENCY_SPREAD))) case_reset_skew(GUARD - LATENCY_SPREAD, 1);
+    if (wanted(skew_name(-(GUARD - LATENCY_SPREAD)))) case_reset_skew(-(GUARD - LATENCY_SPREAD), 1);
+    if (wanted(skew_name(GUARD + 1))) case_reset_skew(GUARD + 1, 0);
+    if (wanted(skew_name(-(GUARD + 1)))) case_reset_skew(-(GUARD + 1), 0);
+    if (wanted(skew_name(1536))) case_reset_skew(1536, 0);
+    if (wanted(skew_name(-1536))) case_reset_skew(-1536, 0);
+    if (wanted("scan_on_idle")) case_scan_on_idle();
     if (wanted("offset_over_range")) case_offset_over_range();
     if (wanted("offset_in_range")) case_offset_in_range();
     if (wanted("stuck_0")) case_stuck("stuck_0", 2, 2'd2);
