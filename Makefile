@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist gds layout channel model logic sweeps blocks lane test signoff clean
+.PHONY: all netlist gds layout channel model logic sweeps blocks margins cmloop lane test signoff clean
 
 CORNER ?= tt_25C_1v80
 JOBS ?= $(shell nproc)
@@ -90,6 +90,12 @@ sweeps: all
 # BENCHES AT ONE CORNER
 blocks: all
 	signoff sim signoff/autswing.toml blocks --corner $(CORNER)
+
+margins: all
+	signoff sim signoff/autswing.toml margins --corner $(CORNER)
+
+cmloop: all
+	signoff sim signoff/autswing.toml cmloop --corner $(CORNER)
 
 lane: all
 	signoff sim signoff/autswing.toml lane --corner $(CORNER)

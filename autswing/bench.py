@@ -1,4 +1,4 @@
-"""The blocks and lane benches: trims, block figures and the transistor lane at one corner."""
+"""The blocks, lane, margins and cmloop benches: trims, the model, block margins, the CM loop and the transistor lane at one corner."""
 
 import argparse
 import os
@@ -63,6 +63,12 @@ SAMPLE_DELAY = 0.0
 WORKERS = int(os.environ.get("AUTSWING_JOBS", "4"))
 
 
+# MEASURES THAT MAY FIND NOTHING
+# A CM loop that never settles, or whose gain never falls through 1, leaves these measures empty;
+# the decks then print no settling time or phase margin, and the rows on them fail.
+MAY_FAIL = {"tx_bridge_powerup.sp": ("tlast",), "tx_bridge_loop.sp": ("unity",)}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -76,7 +82,9 @@ class Context:
     header: Path
     netlists: list
 
-    def run(self, bench, tag, params=None, may_fail=()):
+    def run(self, bench, tag, params=None, may_fail=None):
+        if may_fail is None:
+            may_fail = MAY_FAIL.get(bench, ())
         try:
             return deck.run(BENCH / bench, self.folder / tag, self.header, self.netlists, params, may_fail)
         except deck.DeckError as error:
@@ -155,9 +163,16 @@ def trim_swing(ctx, term_code):
 
 
 # DELAY LINE
-def delay_line(ctx):
+def delay_table(ctx):
+    """Delays of the 64 codes (s) on the rising and on the falling clock edge, from one stepped run."""
     found = ctx.run("rx_delay.sp", "delay")
-    return [need(found, f"delay_ps_{code:02d}", "delay") * 1e-12 for code in range(64)]
+    rising = [need(found, f"delay_ps_{code:02d}", "delay") * 1e-12 for code in range(64)]
+    falling = [need(found, f"delay_fall_ps_{code:02d}", "delay") * 1e-12 for code in range(64)]
+    return rising, falling
+
+
+def delay_line(ctx):
+    return delay_table(ctx)[0]
 
 
 def bits_of(value, width):
@@ -343,54 +358,64 @@ def lane(ctx, codes, model_dir, aperture):
     return figures
 
 
-# BLOCK FIGURES
+# MARGIN AND LOOP DECKS
 def renamed(found, tag, names):
-    """Figures of one block deck, under the names the blocks bench prints them by."""
+    """Figures of one block deck, under the names the bench prints them by."""
     return {printed: need(found, name, tag) for name, printed in names.items()}
 
 
-def block_decks(ctx, codes):
-    trims = {"term_code": codes.term}
-    decks = [("tx_bridge_loop.sp", f"loop{dac_code}", dict(trims, code=dac_code)) for dac_code in (0, 31)]
-    decks += [("tx_dac.sp", "dac", None), ("tx_serializer.sp", "serializer", None)]
-    for padcm in (300, 400):
-        params = {"padcm": padcm / 1000}
-        decks += [("rx_preamp_ac.sp", f"preamp{padcm}", params), ("rx_frontend.sp", f"frontend{padcm}", params)]
-    decks.append(("rx_slicer_trim.sp", "slicer_trim", None))
-    decks += [("rx_deser.sp", f"deser{amplitude}", {"amp": f"{amplitude}m"}) for amplitude in (60, 2)]
-    decks += [("channel.sp", "channel", None), ("clk_buffer.sp", "clk_buffer", None)]
-    if ctx.process != "tt":
-        decks += [("tx_bridge_powerup.sp", f"powerup_{label}", dict(trims, code=codes.dac, mode=mode))
-                  for mode, label in ((0, "idle"), (1, "data"))]
+def printed(found, names):
+    """Those of the figures that the deck printed, under the bench's names."""
+    return {name_out: found[name] for name, name_out in names.items() if name in found}
+
+
+def forwarded(found, tag, prefix):
+    """Every figure of a deck, under the deck's prefix."""
+    if not found:
+        raise BenchError(f"{tag}: the deck printed no figure")
+    return {f"{prefix}_{name}": value for name, value in found.items()}
+
+
+FRONTEND_CM = (300, 400)
+DESER_AMPLITUDES = (60, 2)
+LOOP_CODES = (0, 31)
+
+
+def margin_decks(ctx, codes):
+    """The block-margin decks and the cheap block decks, longest first. The CM power-up with
+    PRBS7 runs at the extreme corners only, and needs the corner's trim codes."""
+    decks = [("rx_slicer_trim.sp", "slicer_trim", None)]
+    decks += [("rx_deser.sp", f"deser{amplitude}", {"amp": f"{amplitude}m"}) for amplitude in DESER_AMPLITUDES]
+    if codes is not None:
+        decks.append(("tx_bridge_powerup.sp", "powerup_data", {"term_code": codes.term, "code": codes.dac, "mode": 1}))
+    decks.append(("clk_buffer.sp", "clk_buffer", None))
+    decks += [("rx_frontend.sp", f"frontend{padcm}", {"padcm": padcm / 1000}) for padcm in FRONTEND_CM]
+    decks += [("tx_serializer.sp", "serializer", None), ("channel.sp", "channel", None), ("tx_dac.sp", "dac", None)]
+    decks += [("rx_preamp_ac.sp", f"preamp{padcm}", {"padcm": padcm / 1000}) for padcm in FRONTEND_CM]
     return decks
 
 
-def block_figures(ctx, codes):
-    """The review's block benches at this corner, with the corner's trim codes."""
-    found = ctx.run_all(block_decks(ctx, codes))
+def margin_figures(ctx, codes):
+    found = ctx.run_all(margin_decks(ctx, codes))
     figures = {}
-    for dac_code in (0, 31):
-        figures.update(renamed(found[f"loop{dac_code}"], f"loop{dac_code}", {
-            "cm_phase_margin_deg": f"cm_phase_margin_code{dac_code}_deg",
-            "cm_unity_hz": f"cm_unity_code{dac_code}_hz",
-            "cm_phase_margin_idle_deg": f"cm_phase_margin_idle_code{dac_code}_deg",
-        }))
+    for padcm in FRONTEND_CM:
+        figures.update(forwarded(found[f"frontend{padcm}"], f"frontend{padcm}", f"frontend{padcm}"))
+    figures.update(renamed(found["slicer_trim"], "slicer_trim", {name: name for name in (
+        "trim_lsb_mv_max", "trim_lsb_mv_min", "trim_range_low_mv", "trim_range_high_mv", "trim_monotonic")}))
+    for amplitude in DESER_AMPLITUDES:
+        figures.update(forwarded(found[f"deser{amplitude}"], f"deser{amplitude}", f"deser{amplitude}"))
+    figures.update(renamed(found["clk_buffer"], "clk_buffer", {
+        "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",
+        "clk_buffer_delay_ps": "clk_buffer_delay_ps", "power_uw": "clk_buffer_power_uw"}))
+    if codes is not None:
+        figures.update(powerup_figures(found["powerup_data"], "powerup_data", "data"))
     figures.update(renamed(found["dac"], "dac", {name: name for name in (
         "dac_lsb_pct_max", "dac_range_low_pct", "dac_range_high_pct", "dac_monotonic", "dac_power_mw")}))
     figures.update(renamed(found["serializer"], "serializer", {name: name for name in (
         "serializer_errors", "serializer_bits", "clk_to_q_ps", "clk_to_q_min_ps", "clk_to_q_max_ps")}))
-    for padcm in (300, 400):
+    for padcm in FRONTEND_CM:
         figures.update(renamed(found[f"preamp{padcm}"], f"preamp{padcm}", {name: f"{name}_cm{padcm}" for name in (
             "preamp_gain", "preamp_bw_ghz", "preamp_out_cm_mv", "vsd_min_mv")}))
-        figures.update(renamed(found[f"frontend{padcm}"], f"frontend{padcm}", {name: f"{name}_cm{padcm}" for name in (
-            "slicer_errors", "slicer_ck_to_q_ps", "slicer_errors_small", "slicer_ck_to_q_small_ps")}))
-    figures.update(renamed(found["slicer_trim"], "slicer_trim", {name: name for name in (
-        "trim_lsb_mv_max", "trim_range_low_mv", "trim_range_high_mv", "trim_monotonic")}))
-    for amplitude in (60, 2):
-        figures.update(renamed(found[f"deser{amplitude}"], f"deser{amplitude}", {
-            "deser_errors": f"deser_errors_{amplitude}mv", "deser_bits_compared": f"deser_bits_{amplitude}mv",
-            "setup_slack_ps_min": f"deser_setup_slack_{amplitude}mv_ps",
-            "hold_slack_ps_min": f"deser_hold_slack_{amplitude}mv_ps"}))
     figures.update(renamed(found["channel"], "channel", {name: name for name in (
         "channel_loss_db_1ghz", "channel_pads_loss_db_1ghz", "channel2_loss_db_1ghz")}))
     try:
@@ -399,15 +424,43 @@ def block_figures(ctx, codes):
         raise BenchError(f"channel: {error}") from error
     for name in ("channel_pulse_error_pct", "channel_delay_ps", "channel_next_db_1ghz", "channel_fext_db_1ghz"):
         figures[name] = checked[name]
-    figures.update(renamed(found["clk_buffer"], "clk_buffer", {
-        "ckp_duty_pct": "clk_buffer_duty_pct", "ck_skew_ps": "clk_buffer_skew_ps",
-        "clk_buffer_delay_ps": "clk_buffer_delay_ps", "power_uw": "clk_buffer_power_uw"}))
-    if ctx.process != "tt":
-        for label in ("idle", "data"):
-            figures.update(renamed(found[f"powerup_{label}"], f"powerup_{label}", {
-                "cm_settle_ns": f"cm_settle_{label}_ns", "cm_error_mv": f"cm_error_{label}_mv",
-                "cm_ripple_mv": f"cm_ripple_{label}_mv"}))
     return figures
+
+
+def loop_decks(ctx, codes):
+    """The CM loop's .ac run at both DAC ends and its idle power-up from 0 V, longest first."""
+    decks = [("tx_bridge_powerup.sp", "powerup_idle", {"term_code": codes.term, "code": codes.dac, "mode": 0})]
+    decks += [("tx_bridge_loop.sp", f"loop{dac_code}", {"term_code": codes.term, "code": dac_code}) for dac_code in LOOP_CODES]
+    return decks
+
+
+def powerup_figures(found, tag, label):
+    """The power-up's figures; a common mode that did not settle has no settling time."""
+    figures = renamed(found, tag, {"cm_error_mv": f"cm_error_{label}_mv", "cm_ripple_mv": f"cm_ripple_{label}_mv",
+                                   "cm_settled": f"cm_settled_{label}"})
+    figures.update(printed(found, {"cm_settle_ns": f"cm_settle_{label}_ns"}))
+    return figures
+
+
+def loop_figures(ctx, codes):
+    found = ctx.run_all(loop_decks(ctx, codes))
+    figures = {}
+    for dac_code in LOOP_CODES:
+        tag = f"loop{dac_code}"
+        figures.update(renamed(found[tag], tag, {
+            "cm_loop_gain_low": f"cm_loop_gain_low_code{dac_code}", "cm_unity_found": f"cm_unity_found_code{dac_code}"}))
+        figures.update(printed(found[tag], {
+            "cm_phase_margin_deg": f"cm_phase_margin_code{dac_code}_deg",
+            "cm_unity_hz": f"cm_unity_code{dac_code}_hz",
+            "cm_phase_margin_idle_deg": f"cm_phase_margin_idle_code{dac_code}_deg",
+        }))
+    figures.update(powerup_figures(found["powerup_idle"], "powerup_idle", "idle"))
+    return figures
+
+
+def block_decks(ctx, codes):
+    """Every block deck of the margins and cmloop benches at this corner, for the crossings."""
+    return margin_decks(ctx, codes if ctx.process != "tt" else None) + loop_decks(ctx, codes)
 
 
 def trims(ctx):
@@ -419,33 +472,38 @@ def trims(ctx):
     return figures, Codes(term_code, dac_code, 0)
 
 
-def delay_figures(delays):
+def delay_figures(delays, falling=None):
     largest, smallest, span = measure.delay_steps(delays)
-    return {"delay_step_max_ps": largest * 1e12, "delay_step_min_ps": smallest * 1e12,
-            "delay_range_ps": span * 1e12, "delay_codes_per_ui": UI / (span / (len(delays) - 1))}
+    figures = {"delay_step_max_ps": largest * 1e12, "delay_step_min_ps": smallest * 1e12,
+               "delay_range_ps": span * 1e12, "delay_codes_per_ui": UI / (span / (len(delays) - 1))}
+    if falling is not None:
+        largest, smallest, span = measure.delay_steps(falling)
+        figures.update({"delay_fall_step_max_ps": largest * 1e12, "delay_fall_step_min_ps": smallest * 1e12,
+                        "delay_fall_range_ps": span * 1e12})
+    return figures
 
 
 def trims_and_delay(ctx):
     """Both trims, with the delay line's deck running beside them."""
     with ThreadPoolExecutor(max_workers=1) as pool:
-        delay_run = pool.submit(delay_line, ctx) if WORKERS > 1 else None
+        delay_run = pool.submit(delay_table, ctx) if WORKERS > 1 else None
         figures, codes = trims(ctx)
-        delays = delay_run.result() if delay_run else delay_line(ctx)
-    figures.update(delay_figures(delays))
+        delays, falling = delay_run.result() if delay_run else delay_table(ctx)
+    figures.update(delay_figures(delays, falling))
     return figures, codes, delays
 
 
 def trims_delay_and_parameters(ctx):
-    """Both trims, then the model parameters with the delay line's deck beside them; only the
-    clock path's parameters wait for the delay line."""
+    """Both trims, then the model parameters with the delay line's deck beside them, WORKERS decks
+    at a time in all; only the clock path's parameters wait for the delay line."""
     from . import model_params
 
     figures, codes = trims(ctx)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        delay_run = pool.submit(delay_line, ctx)
-        figures.update(model_params.measure_all(ctx, codes, delay_run.result))
-        delays = delay_run.result()
-    figures.update(delay_figures(delays))
+        delay_run = pool.submit(delay_table, ctx)
+        figures.update(model_params.measure_all(ctx, codes, lambda: delay_run.result()[0], max(1, WORKERS - 1)))
+        delays, falling = delay_run.result()
+    figures.update(delay_figures(delays, falling))
     return figures, codes, delays
 
 
@@ -455,30 +513,53 @@ def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
+def model_bench(ctx, mode):
+    """Trims, delay table and model parameters, the training of eight lanes on the model, then
+    the statistical eye (blocks) or the transistor lane on lane 0's codes (lane)."""
+    from . import model_runs
+
+    model_dir = ctx.folder / "model"
+    figures, codes, _ = trims_delay_and_parameters(ctx)
+    figures.update(model_runs.train(model_dir, round(figures["model_delay_codes_per_ui"])))
+    if mode == "blocks":
+        figures.update(model_runs.statistical_eye(model_dir))
+        return figures
+    codes.trim_even = int(figures["lane0_trim_even"])
+    codes.trim_odd = int(figures["lane0_trim_odd"])
+    codes.delay = int(figures["lane0_delay_code"])
+    figures["delay_code"] = codes.delay
+    figures.update(lane(ctx, codes, model_dir, figures["model_aperture_ps"] * 1e-12))
+    return figures
+
+
+def margins_bench(ctx):
+    """The block-margin decks; only the CM power-up needs the trim codes."""
+    figures, codes = {}, None
+    if ctx.process != "tt":
+        figures, codes = trims(ctx)
+    figures.update(margin_figures(ctx, codes))
+    return figures
+
+
+def cmloop_bench(ctx):
+    figures, codes = trims(ctx)
+    figures.update(loop_figures(ctx, codes))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("blocks", "lane"))
+    parser.add_argument("mode", choices=("blocks", "lane", "margins", "cmloop"))
     parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
     args = parser.parse_args(argv)
     ctx = context(args.corner)
-    # Imported here because both import this module.
-    from . import model_params, model_runs
-
-    model_dir = ctx.folder / "model"
     try:
-        figures, codes, delays = trims_delay_and_parameters(ctx)
-        if args.mode == "blocks":
-            figures.update(block_figures(ctx, codes))
-            figures["slicer_hysteresis_mv"] = figures["model_hysteresis_mv"]
-        figures.update(model_runs.train(model_dir, round(figures["model_delay_codes_per_ui"])))
-        if args.mode == "blocks":
-            figures.update(model_runs.statistical_eye(model_dir))
+        if args.mode == "margins":
+            figures = margins_bench(ctx)
+        elif args.mode == "cmloop":
+            figures = cmloop_bench(ctx)
         else:
-            codes.trim_even = int(figures["lane0_trim_even"])
-            codes.trim_odd = int(figures["lane0_trim_odd"])
-            codes.delay = int(figures["lane0_delay_code"])
-            figures["delay_code"] = codes.delay
-            figures.update(lane(ctx, codes, model_dir, figures["model_aperture_ps"] * 1e-12))
+            figures = model_bench(ctx, args.mode)
     except (BenchError, measure.MeasureError) as error:
         print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
         return 1

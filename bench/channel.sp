@@ -1,4 +1,5 @@
 channel SDD21, crosstalk and pulse through 50 ohm per line
+.option klu
 
 .param rscale=1
 .param cscale=1

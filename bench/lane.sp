@@ -1,4 +1,5 @@
 lane transient through pads and channel with the aggressor switching
+.option klu
 .include stimulus.spice
 
 * SUPPLIES

@@ -1,4 +1,5 @@
 model slicer decision instant after its clock-pin falling edge
+.option klu
 .include codes.spice
 
 .param padcm=0.35

@@ -1,4 +1,5 @@
 model pulse and crosstalk responses from the TX word inputs to the slicer inputs
+.option klu
 .include stimulus.spice
 
 * SUPPLIES

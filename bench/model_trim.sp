@@ -1,4 +1,5 @@
 model slicer trim step at the slicer input, codes 24 and 40
+.option klu
 
 .param padcm=0.35
 .param track=0.25m

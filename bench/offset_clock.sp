@@ -1,4 +1,5 @@
 clock lane front end and clk_buffer over mismatch: preamp offset and duty of the buffered clock
+.option klu
 
 .param padcm=0.35
 .param term_code=4

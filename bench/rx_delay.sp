@@ -4,6 +4,7 @@ rx_delay over all 64 codes
 .param settle=1n
 .param tedge=30p
 .param ibias=20u
+.option klu
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -68,10 +69,13 @@ if tout0 < 0
   let unmeasured = unmeasured + 1
 end
 let dprev = tout0 - tin0
+let dprevf = dprev
 let delay = vector(64)
 let dfall = vector(64)
 
 * ONE RISING AND ONE FALLING EDGE A CODE
+* Each edge's search follows the previous code's delay of the same edge; the odd slicer's clock
+* comes from the falling edge.
 let k = 0
 while k < 64
   let tstart = (k + 1)*tw + tsettle + 0.1n
@@ -83,7 +87,7 @@ while k < 64
   meas tran tinf when v(in)=$&vh fall=1 td=$&tstart > /dev/null
   let tsearch = tinr + dprev - 0.4n
   meas tran toutr when v(out)=$&vh rise=1 td=$&tsearch > /dev/null
-  let tsearch = tinf + dprev - 0.4n
+  let tsearch = tinf + dprevf - 0.4n
   meas tran toutf when v(out)=$&vh fall=1 td=$&tsearch > /dev/null
   if toutr < tinr
     let unmeasured = unmeasured + 1
@@ -94,6 +98,7 @@ while k < 64
   let delay[k] = toutr - tinr
   let dfall[k] = toutf - tinf
   let dprev = delay[k]
+  let dprevf = dfall[k]
   let k = k + 1
 end
 
@@ -110,17 +115,30 @@ while k < 64
   else
     echo "delay_ps_$&k = $&ps"
   end
+  let ps = dfall[k]*1e12
+  if k < 10
+    echo "delay_fall_ps_0$&k = $&ps"
+  else
+    echo "delay_fall_ps_$&k = $&ps"
+  end
   let k = k + 1
 end
 let step = (delay[1,63] - delay[0,62])*1e12
 let delay_range_ps = (delay[63] - delay[0])*1e12
 let delay_step_max_ps = vecmax(step)
 let delay_step_min_ps = vecmin(step)
+let fallstep = (dfall[1,63] - dfall[0,62])*1e12
+let delay_fall_range_ps = (dfall[63] - dfall[0])*1e12
+let delay_fall_step_max_ps = vecmax(fallstep)
+let delay_fall_step_min_ps = vecmin(fallstep)
 let out_duty_pct_00 = 100*(0.5*period + dfall[0] - delay[0])/period
 let out_duty_pct_63 = 100*(0.5*period + dfall[63] - delay[63])/period
 echo "delay_range_ps = $&delay_range_ps"
 echo "delay_step_max_ps = $&delay_step_max_ps"
 echo "delay_step_min_ps = $&delay_step_min_ps"
+echo "delay_fall_range_ps = $&delay_fall_range_ps"
+echo "delay_fall_step_max_ps = $&delay_fall_step_max_ps"
+echo "delay_fall_step_min_ps = $&delay_fall_step_min_ps"
 echo "out_duty_pct_00 = $&out_duty_pct_00"
 echo "out_duty_pct_63 = $&out_duty_pct_63"
 

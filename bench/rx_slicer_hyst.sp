@@ -1,4 +1,5 @@
 rx_slicer input threshold and hysteresis from a rising and a falling input ramp
+.option klu
 
 .param incm=0.45
 .param centre=0

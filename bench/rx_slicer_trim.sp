@@ -1,4 +1,5 @@
 rx_slicer offset trim referred to the pads, through the preamp
+.option klu
 
 .param padcm=0.35
 .param tcode=10n

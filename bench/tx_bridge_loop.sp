@@ -104,13 +104,20 @@ let closed = v(xbridge.cm) / v(vref)
 let loop = closed / (1 - closed)
 let magnitude = abs(loop)
 let phase = 180 / pi * cph(loop)
-meas ac unity when magnitude=1 fall=1
-meas ac phase_at_unity find phase at=unity
-let margin = 180 + phase_at_unity
 let lowgain = magnitude[0]
-echo "cm_unity_hz = $&unity"
-echo "cm_phase_margin_deg = $&margin"
 echo "cm_loop_gain_low = $&lowgain"
+* A loop whose gain never falls through 1 has no phase margin to print.
+let unity = 0
+meas ac unity when magnitude=1 fall=1
+let found = 0
+if unity > 0
+  let found = 1
+  meas ac phase_at_unity find phase at=unity
+  let margin = 180 + phase_at_unity
+  echo "cm_unity_hz = $&unity"
+  echo "cm_phase_margin_deg = $&margin"
+end
+echo "cm_unity_found = $&found"
 
 * SAME WITH THE BRIDGE IDLE (ALL FOUR SWITCHES ON)
 alter vidle dc = $supply
@@ -119,10 +126,13 @@ let closed = v(xbridge.cm) / v(vref)
 let loop = closed / (1 - closed)
 let magnitude = abs(loop)
 let phase = 180 / pi * cph(loop)
+let unity_idle = 0
 meas ac unity_idle when magnitude=1 fall=1
-meas ac phase_idle find phase at=unity_idle
-let margin_idle = 180 + phase_idle
-echo "cm_unity_idle_hz = $&unity_idle"
-echo "cm_phase_margin_idle_deg = $&margin_idle"
+if unity_idle > 0
+  meas ac phase_idle find phase at=unity_idle
+  let margin_idle = 180 + phase_idle
+  echo "cm_unity_idle_hz = $&unity_idle"
+  echo "cm_phase_margin_idle_deg = $&margin_idle"
+end
 .endc
 .end

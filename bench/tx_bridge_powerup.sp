@@ -1,4 +1,5 @@
 tx_bridge: common-mode power-up from 0 V, idle or PRBS7, and a reference step
+.option klu
 
 .param mode=0
 .param code=16
@@ -394,6 +395,9 @@ let settleend = last
 if tstep < tstop
   let settleend = tstep
 end
+* A common mode that never comes within 20 mV, or leaves the band again, has no settling time
+* to print.
+let tlast = -1
 meas tran tlast when deviation=0.02 cross=last from=0 to=$&settleend
 meas tran enddeviation max deviation from=$&window to=$&last
 if tstep < tstop
@@ -402,6 +406,9 @@ end
 let settle = 1e9 * (tlast - t95)
 let settled = 1
 if enddeviation > 0.02
+  let settled = 0
+end
+if tlast < 0
   let settled = 0
 end
 meas tran final avg cm from=$&window to=$&last
@@ -414,7 +421,9 @@ let final_mv = 1000 * final
 let offset_mv = 1000 * (final - reference)
 let ripple_mv = 1000 * ripple
 let reference_mv = 1000 * reference
-echo "cm_settle_ns = $&settle"
+if settled > 0
+  echo "cm_settle_ns = $&settle"
+end
 echo "cm_settled = $&settled"
 echo "cm_final_mv = $&final_mv"
 echo "cm_vref_mv = $&reference_mv"

@@ -1,4 +1,5 @@
 tx_serializer: PRBS7 words through the 8:1 tree into the splitter
+.option klu
 
 .param tlaunch=1n
 .param tedge=30p

@@ -1,4 +1,5 @@
 tx_splitter: delay match, crossing and idle at 2 Gb/s PRBS7
+.option klu
 
 .param tedge=30p
 
