@@ -1,4 +1,4 @@
-"""The blocks, lane, margins and cmloop benches: trims, the model, block margins, the CM loop and the transistor lane at one corner."""
+"""The blocks, margins, cmloop and lane benches: trims, model, block margins, CM loop and transistor lane at one corner."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import channel, corners, deck, measure
+from . import channel, corners, deck, measure, model_runs
 from .prbs import prbs
 
 ROOT = corners.ROOT
@@ -171,10 +171,6 @@ def delay_table(ctx):
     return rising, falling
 
 
-def delay_line(ctx):
-    return delay_table(ctx)[0]
-
-
 def bits_of(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
@@ -318,8 +314,6 @@ def centring_error(instants, centre):
 def lane(ctx, codes, model_dir, aperture):
     """The transistor lane on the trained codes, and the model's slicer-input eye for the very
     bits it carries."""
-    from . import model_runs
-
     serial = prbs(7, LANE_BITS)
     aggressor = prbs(15, LANE_BITS + 64, seed=0x2A5F)
     stop = LANE_BITS * UI
@@ -364,7 +358,7 @@ def renamed(found, tag, names):
     return {printed: need(found, name, tag) for name, printed in names.items()}
 
 
-def printed(found, names):
+def present(found, names):
     """Those of the figures that the deck printed, under the bench's names."""
     return {name_out: found[name] for name, name_out in names.items() if name in found}
 
@@ -438,7 +432,7 @@ def powerup_figures(found, tag, label):
     """The power-up's figures; a common mode that did not settle has no settling time."""
     figures = renamed(found, tag, {"cm_error_mv": f"cm_error_{label}_mv", "cm_ripple_mv": f"cm_ripple_{label}_mv",
                                    "cm_settled": f"cm_settled_{label}"})
-    figures.update(printed(found, {"cm_settle_ns": f"cm_settle_{label}_ns"}))
+    figures.update(present(found, {"cm_settle_ns": f"cm_settle_{label}_ns"}))
     return figures
 
 
@@ -449,7 +443,7 @@ def loop_figures(ctx, codes):
         tag = f"loop{dac_code}"
         figures.update(renamed(found[tag], tag, {
             "cm_loop_gain_low": f"cm_loop_gain_low_code{dac_code}", "cm_unity_found": f"cm_unity_found_code{dac_code}"}))
-        figures.update(printed(found[tag], {
+        figures.update(present(found[tag], {
             "cm_phase_margin_deg": f"cm_phase_margin_code{dac_code}_deg",
             "cm_unity_hz": f"cm_unity_code{dac_code}_hz",
             "cm_phase_margin_idle_deg": f"cm_phase_margin_idle_code{dac_code}_deg",
@@ -516,8 +510,6 @@ def cpu_seconds():
 def model_bench(ctx, mode):
     """Trims, delay table and model parameters, the training of eight lanes on the model, then
     the statistical eye (blocks) or the transistor lane on lane 0's codes (lane)."""
-    from . import model_runs
-
     model_dir = ctx.folder / "model"
     figures, codes, _ = trims_delay_and_parameters(ctx)
     figures.update(model_runs.train(model_dir, round(figures["model_delay_codes_per_ui"])))
