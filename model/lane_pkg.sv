@@ -467,7 +467,9 @@ package lane_pkg;
     check(pulse_points >= 2 && xtalk_points >= 2, "pulse.txt and xtalk.txt need at least two lines");
     check(v_sat_mv > 0.0, "v_sat_mv must be positive");
     check(noise_mv >= 0.0 && jitter_ps >= 0.0 && hysteresis_mv >= 0.0, "noise, jitter and hysteresis must not be negative");
-    check(trim_step_mv > 0.0, "trim_step_mv must be positive");
+    // The step keeps the sign it was measured with: a trim wired backwards gives a negative
+    // step, and the lane then fails calibration as the silicon would.
+    check(trim_step_mv != 0.0, "trim_step_mv must not be zero");
     check(clock_odd_ps - clock_even_ps > -ui_ps / 2.0 && clock_odd_ps - clock_even_ps < ui_ps / 2.0,
           "clock_odd_ps must lie within half a UI of clock_even_ps");
 
