@@ -201,13 +201,15 @@ with one pointer count in Python, and nothing was simulated.
      - Calibration is done by cycle 1,024 after the receiver's reset, and the marker must
        arrive at the receiver's own cycle 16,383 within the guard plus the pipeline latency,
        else the lane flags.
-     - Logic cases ``reset_skew_p1536`` and ``reset_skew_m1536``.
+     - Logic cases ``reset_skew_p1536`` and ``reset_skew_m1536``, and the marker window of
+       finding 26.
 
 Findings from the drawn front end
 ---------------------------------
 
 These were found when the drawn cells were extracted and simulated, not in a review, and they
-changed the plan's front end in the same way as the findings above.
+changed the plan's front end in the same way as the findings above. They are numbered D1
+to D3 to keep them apart from the review findings that follow.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +220,7 @@ changed the plan's front end in the same way as the findings above.
      - Severity
      - Fix
      - Covered by
-   * - 19
+   * - D1
      - The block benches put a 20 fF wire estimate on each preamp output, which also stood for
        the cell's own output wiring. Drawn, that wiring is extracted on top, and the drawn
        preamp with the drawn slicers gave 1.50 GHz at ss against 1.5 GHz.
@@ -228,7 +230,7 @@ changed the plan's front end in the same way as the findings above.
        about 0.72 mA at tt. The drawn preamp gives 1.74 GHz at ss with a gain of 2.01 (clean-clone
        CI run of commit 5a8780d, every front-end cell extracted).
      - ``preamp.bandwidth_ghz`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
-   * - 20
+   * - D2
      - The slicer's schematic carried no wiring. Drawn, its internal nodes carry 5.5 to 8 fF, a
        small input resolves after the 460 ps evaluation phase, and the SR latch keeps its last
        state: 15.6 mV of hysteresis at tt and no decision within +-20 mV at ss.
@@ -242,7 +244,7 @@ changed the plan's front end in the same way as the findings above.
        signoff/rx_frontend.toml`` in the clean-clone CI run of commit 8baa380), and the lane,
        blocks and offset benches now simulate it extracted.
      - ``slicer.hysteresis_mv`` of ``signoff/rx_frontend.toml`` at every corner, extracted.
-   * - 21
+   * - D3
      - The drawn slicer resolves later than its schematic. At ss its clock to q on a 30 mV pad
        step is 722 ps against 600 ps. The front-end bench, which reads q 0.9 ns after each
        decision, finds 2 of 10 decisions wrong on that step and 5 of 10 on a 2 mV step, and the
@@ -255,3 +257,152 @@ changed the plan's front end in the same way as the findings above.
        itself carries PRBS7 with no error at every corner with the whole front end drawn, and tt
        and ff show none of these errors (clean-clone CI run of commit 8baa380).
      - blocks bench decks frontend300, frontend400 and deser2, listed in ``signoff/pending``.
+
+Fourth review
+-------------
+
+Four reviewers each read one part of the built lane with the drawn front end (the front end,
+the transmitter and clocking, the logic and model, the benches and CI cost), and ran one deck
+at one corner where a run settled a question. Each finding was shown on the design. Findings
+20 to 22 are mended in the slicer and divider work that follows, and their rows are on the
+pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The front-end deck timed the odd slicer on the data edge at ss. Its clock falls 0.17 ns
+       later than the deck assumed, so q was read 729 ps after the real edge, and the wrong
+       decisions on 30 mV and three of five on 2 mV were the bench, not the slicer.
+     - pending reasons untrue, real margin hidden
+     - ``bench/rx_frontend.sp`` measures each slicer's own clock edge at the corner in a first
+       run, places the pad data half a UI from each decision, reads q 950 ps after the
+       measured edge and prints each slicer's clock to q and the core's resolution time
+       against its own reset.
+     - margins rows ``slicer_errors_cm300``/``cm400``, ``slicer_errors_small_cm300``/``cm400``
+       and ``slicer_resolve_*``, every corner, front end extracted.
+   * - 20
+     - The drawn slicer's back end is slow: 722 ps clock to q at ss on a 30 mV pad step, of
+       which the isolating inverter, two NAND stages and the driver take 404 ps, and the trim
+       pair takes about 30% of the tail for no gain.
+     - rows 1 and 4, margin at ss
+     - Not built yet: a latch whose outputs switch together, skewed isolating inverters, a
+       local clock buffer and a smaller trim pair with a wider span.
+     - margins rows ``slicer_resolve_*`` and ``deser_setup_margin_2mv`` (on the pending
+       list at ss).
+   * - 21
+     - The other slicer's reset kicks the shared preamp output while a slicer integrates a
+       small input at ss.
+     - 2 mV errors at ss
+     - Not built yet (see finding 25 for the rule).
+     - margins rows ``slicer_errors_small_cm300``/``cm400`` (on the pending list at ss).
+   * - 22
+     - A divider stays in reset at ss, -40 C, 1.71 V. Its reset comes from another divider's
+       edge 311 ps after its own clock's, and the master's three-high PMOS stack then misses
+       the next clock edge, so the lane clock never toggles. The deck's setup slack was the
+       pin separation, not a margin against the receiving cell.
+     - the part is dead at a legal condition
+     - ``bench/rx_deser.sp`` now sweeps rx_demux2's and rx_divider's own setup and hold at the
+       corner in the same transient and prints every stage's margin against them. The
+       divider's reset path is not mended yet, and the crossing is not rerun.
+     - margins rows ``deser_setup_margin_60mv``/``2mv`` and ``deser_hold_margin_60mv``/``2mv``,
+       every corner; the crossings belong to ``make sweeps``.
+   * - 23
+     - Reset skew just beyond the guard was taken. The marker window allowed a fixed 32-cycle
+       pipeline where the measured latency was a few cycles, so a receiver released 1,044 to
+       1,046 cycles first saw idle in its scan on every lane, moved lane 0 from code 1 to 9
+       and reported every lane ready with no flag.
+     - silent mistraining
+     - The window and the scan are set from the lanes' latency measured at zero skew (see
+       finding 26).
+     - Logic bench case ``scan_on_idle`` (1,044, 1,045 and 1,046 cycles early, every lane
+       must flag) and ``reset_skew_0``, which prints every lane's latency and fails when it
+       differs from the numbers in ``rtl/autswing_pkg.sv``.
+
+The smaller findings of this round, each with its part:
+
+- The Icarus reset test sampled once a core cycle and stopped before the release. It now
+  samples every output on every edge of the core, TX and eight lane clocks, runs through
+  training to data words and reads every register address (``tb/tb_reset.sv``, case ``reset``
+  of the logic bench).
+- The logic bench ran the TX clock crossing at zero phase. Its TX clock now rises half a core
+  clock period after each core edge, as ``tx_gearbox`` assumes, in both benches.
+- ``rx_lane`` decoded its FIFO and lane resets from a binary state. They are now registers.
+- The model seeded lanes 1 to 7 with 9 mV at the slicer input, where the offset bench measures
+  about 19 mV. See finding 28.
+- The eye test would pass a sign error in the eye centre, and the centring, decision and
+  energy helpers had no test. ``tests/test_measure.py`` and ``tests/test_bench.py`` now hold
+  known answers (crossings at 0.3 UI with the centre at 0.8 UI, unequal even and odd offsets in
+  both orders) and garbled inputs that must fail.
+- ``.ci/run`` did not install g++. It does now.
+- The lane transient ran the Sparse solver. The lane and every transient deck that runs no
+  ``.noise`` and meets no singular matrix at ss and ff now use KLU.
+- The CM loop's DC gain of 2.3 to 5.9 leaves the far-end CM at 314.5 mV at ss, -40 C, 1.71 V.
+  Not mended yet (crossings).
+- The delay line's steps were checked on rising edges only. ``bench/rx_delay.sp`` now prints
+  the falling edge's delays too. The clock-buffer deck is still driven from 50 ohm. Not mended
+  yet.
+- The README's opening said the slicer runs as its schematic. It is extracted in every bench.
+
+Fifth review
+------------
+
+One reviewer read the plan as revised for the fourth review, with no simulation. Its slicer
+time constants are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A clock-to-q bound at 30 mV leaves small inputs undecided. A slicer that just meets
+       500 ps on 30 mV resolves a 2 mV step about 108 ps later, after its own reset.
+     - rows 1 and 3 at ss
+     - The bound is set at a 2 mV pad step: the core resolves at least 50 ps before its own
+       reset, and q reaches the first 1:2 latch with 50 ps of setup margin. Not met yet.
+     - margins rows ``slicer_resolve_*`` and ``deser_setup_margin_2mv`` (on the pending list
+       at ss).
+   * - 25
+     - A kick that is over before the other slicer integrates cannot be built, since one
+       slicer's reset and the other's tail switch on the same edge.
+     - rows 1, 3 and 7
+     - A measured rule: each slicer's threshold at the pads moves at most 1 mV between the
+       other slicer's previous decisions 0 and 1, else a buffer per slicer or neutralisation,
+       and the measured term in the model.
+     - Not built yet: the front-end deck does not set the other slicer's previous decision.
+   * - 26
+     - A window widened by the latency spread cannot flag at G + 1.
+     - logic failures
+     - The marker window is the intersection over the lanes, from 16,383 + L_max - G to
+       16,383 + L_min + G, and the scan runs from 4,096 + G + L_max to 12,288 - G + L_min.
+       L_min, L_max and dL are parameters of ``rtl/autswing_pkg.sv``.
+     - Logic bench cases ``reset_skew_p1024`` and ``reset_skew_m1024`` (G - dL, every lane
+       trains to the zero-skew codes within one code), ``reset_skew_p1025``,
+       ``reset_skew_m1025``, ``reset_skew_p1536`` and ``reset_skew_m1536`` (every lane flags).
+   * - 27
+     - A CPU budget set on the faster host overruns the slower one (310 and 129 CPU minutes
+       for one commit on two hosts).
+     - CI time
+     - 150 CPU minutes with the flow and four faults. blocks keeps the trims, the delay table,
+       the model's parameters and the training; the block-margin decks form the margins
+       bench; the CM fault runs the short cmloop bench.
+     - The CPU table in ``doc/cpu_time.rst``, which names its host.
+   * - 28
+     - Seeding the model from the offset bench would make benches share results.
+     - row 8 not reproducible
+     - The model seeds lanes 1 to 7 with a nominal 10 mV of untrimmed sigma at the pads,
+       referred to the slicer input by the corner's measured preamp gain
+       (``OFFSET_SIGMA_PADS_MV`` in ``model/lane_pkg.sv``).
+     - offset rows ``offset_even_untrimmed`` and ``offset_odd_untrimmed`` (sigma at most
+       10 mV over 30 samples).
