@@ -340,3 +340,48 @@ Drawn front end
   the fixed +-3 mV ramp of the first deck could not reach. The deck now finds both thresholds with
   a coarse pass of 2 mV a decision and centres the 0.05 mV pass between them, wide enough to
   cover both.
+
+Timed benches and margins
+-------------------------
+
+- **Front-end errors that were the bench's own.** The front-end deck placed its data and read
+  q at typed-in times. At ss the odd slicer's clock falls 0.17 ns later than assumed, so its
+  decision fell on the data's own crossing and q was read 729 ps after the real edge. The deck
+  now measures each slicer's edge in a first run and places data and reads from it. A
+  decision whose q never toggled used to print a clock to q of 0 ps. It now counts the full
+  read time.
+- **ngspice vectors lost between runs.** Values made by ``let`` belong to the run that made
+  them and are gone after the next ``tran`` ("RHS invalid"). They are carried across runs in
+  ``set`` variables.
+- **Differential measure.** ``meas ... when v(a,b)=0`` fails with "no such vector". The deck
+  measures on a ``let`` difference vector.
+- **Setup sweep start state.** The first trial of a setup sweep depended on the state the
+  cell started in, because q could already hold the new value. Warm-up trials now run before
+  the reference trial.
+- **Singular matrix under KLU.** ``bench/model_clock.sp`` at tt (at a delay-line node) and
+  ``bench/clk_buffer.sp`` at ss stopped at the operating point with a singular matrix.
+  ngspice recovered with gmin stepping, but the log check failed the run. Both decks stay on
+  the Sparse solver.
+- **CM decks crashed when the loop never settled.** A loop that never crosses unity gain or
+  never settles made ``meas`` fail, so a wrong loop ended the bench instead of failing its
+  row. Those measures may now find nothing, and the decks print a 0/1 flag for what they
+  found and no margin or settling time.
+- **The model refused a negative trim step.** A trim wired backwards measures a negative step,
+  and the model stopped on it, so the lane could not show what such a part would do. The
+  model now takes the step with its measured sign and refuses only zero.
+
+Logic
+-----
+
+- **TX clock at zero phase in the logic bench.** A ``forever #d`` loop toggles first after
+  ``2d``, so the TX clock rose with the core clock, not half a core period after it. Both
+  benches now toggle first and then wait.
+- **Skewed runs see other noise.** The model's noise and jitter streams run on from one case
+  to the next, so a run with reset skew scans other noise samples than the zero-skew run. At
+  -1,024 cycles lane 0 came out at delay code 2 against 1. The skew cases compare every code
+  with the zero-skew run within one code (delay codes modulo one UI).
+- **A failing reset test took 6.5 minutes.** It named every unknown bit of every sample. It
+  now names them for the first 1,000 unknown samples only.
+- **Quiet values on garbled waveforms.** ``measure.crossings`` took NaN as below the
+  threshold and accepted empty or one-point arrays, and the lane's analysis helpers returned
+  empty or NaN results. They now raise an error.
