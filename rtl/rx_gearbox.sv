@@ -8,10 +8,11 @@ module rx_gearbox (
   output logic        word_strobe
 );
 
+  logic [7:0] rx_word_q;
   logic [3:0] slip_meta, slip_sync, slip;
   logic [23:0] history;
   logic [31:0] history_next;
-  logic phase;
+  logic phase, primed;
 
   function automatic logic [3:0] from_gray(input logic [3:0] value);
     logic [3:0] result;
@@ -20,23 +21,32 @@ module rx_gearbox (
     return result;
   endfunction
 
-  assign history_next = {rx_word, history};
-  assign slip = from_gray(slip_sync);
+  assign history_next = {rx_word_q, history};
 
+  // rx_word is taken on the falling edge of rx_clk, half a period after it changes, so it is
+  // registered before the slip shifter. phase starts high, and the first edge after reset
+  // strobes nothing, so that each word comes one lane clock period later than it would
+  // without that register, at the same slip.
   always_ff @(posedge lane_clk or posedge lane_reset) begin
     if (lane_reset) begin
+      rx_word_q <= '0;
       slip_meta <= '0;
       slip_sync <= '0;
+      slip <= '0;
       history <= '0;
-      phase <= 1'b0;
+      phase <= 1'b1;
+      primed <= 1'b0;
       word <= '0;
       word_strobe <= 1'b0;
     end else begin
+      rx_word_q <= rx_word;
       slip_meta <= slip_gray;
       slip_sync <= slip_meta;
+      slip <= from_gray(slip_sync);
       history <= history_next[31:8];
       phase <= ~phase;
-      word_strobe <= phase;
+      primed <= 1'b1;
+      word_strobe <= phase && primed;
       if (phase) word <= history_next[5'(slip) +: 16];
     end
   end
