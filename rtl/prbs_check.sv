@@ -23,18 +23,17 @@ module prbs_check #(
   logic [3:0] clean_words;
 
   logic [14:0] data_state, reference_state;
-  logic [WIDTH-1:0] predict_error, compare_error, run_error;
+  logic [WIDTH-1:0] predict_error, compare_error, run_error, same;
   logic [4:0] run_next;
-  logic previous, predicted, expected;
+  logic predicted, expected;
+  logic [5:0] run;
   logic [COUNT_BITS-1:0] error_count;
+  logic [COUNT_BITS-1:0] partial [WIDTH];
 
-  // PREDICTIONS AND RUNS
+  // PREDICTIONS
   always_comb begin
     data_state = received;
     reference_state = reference;
-    run_next = run_length;
-    previous = last_bit;
-    error_count = '0;
     for (int i = 0; i < WIDTH; i++) begin
       predicted = order15 ? data_state[14] ^ data_state[13] : data_state[6] ^ data_state[5];
       expected = order15 ? reference_state[14] ^ reference_state[13] : reference_state[6] ^ reference_state[5];
@@ -42,12 +41,31 @@ module prbs_check #(
       compare_error[i] = data[i] ^ expected;
       data_state = {data_state[13:0], data[i]};
       reference_state = {reference_state[13:0], expected};
-      if (data[i] == previous) run_next = (run_next == 5'd31) ? run_next : run_next + 5'd1;
-      else run_next = 5'd1;
-      previous = data[i];
-      run_error[i] = run_next > 5'(RUN_LIMIT);
-      error_count = error_count + COUNT_BITS'(compare_error[i] | run_error[i]);
     end
+  end
+
+  // RUNS
+  // Each bit's run is found from the equal neighbours before it, not counted bit by bit, so
+  // that the check fits in one core clock period. run_length saturates at 31.
+  always_comb begin
+    for (int i = 0; i < WIDTH; i++) same[i] = data[i] == (i == 0 ? last_bit : data[i - 1]);
+    for (int i = 0; i < WIDTH; i++) begin
+      run = 6'(run_length) + 6'(i + 1);
+      for (int start = 0; start < WIDTH; start++) if (start <= i && !same[start]) run = 6'(i - start + 1);
+      run_error[i] = run > 6'(RUN_LIMIT);
+    end
+    run_next = run > 6'd31 ? 5'd31 : 5'(run);
+  end
+
+  // ERROR COUNT
+  always_comb begin
+    for (int i = 0; i < WIDTH; i++) partial[i] = COUNT_BITS'(compare_error[i] | run_error[i]);
+    for (int level = 0; level < COUNT_BITS; level++) begin
+      for (int i = 0; i < WIDTH; i++) begin
+        if (i % (2 << level) == 0 && i + (1 << level) < WIDTH) partial[i] = partial[i] + partial[i + (1 << level)];
+      end
+    end
+    error_count = partial[0];
   end
 
   // LOCK AND COMPARE
