@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist gds layout channel model logic sweeps blocks lane test signoff clean
+.PHONY: all netlist gds layout channel model logic flow sweeps blocks lane test signoff clean
 
 CORNER ?= tt_25C_1v80
 JOBS ?= $(shell nproc)
@@ -82,6 +82,11 @@ build/logic/tb_reset.vvp: $(RTL) tb/tb_reset.sv
 
 logic: model
 	$(PYTHON) -m autswing.logic
+
+# STOCK OPENROAD FLOW
+# The logic is routed in build/flow and timed at the slow and fast corners there.
+flow:
+	$(PYTHON) -m autswing.flow
 
 # CROSSED CORNERS (outside CI)
 sweeps: all

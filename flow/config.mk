@@ -1,0 +1,59 @@
+export DESIGN_NAME = autswing_top
+export PLATFORM = sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# SOURCES
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/autswing_pkg.sv \
+  $(filter-out $(PROJECT_DIR)/rtl/autswing_pkg.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# ABC maps with the typical Liberty, about half as slow as the slow corner, so its delay
+# target is half the core period. Adders are left to ABC too: the kit's full adder cells
+# take about 1 ns each at the slow corner, and the counts of the training logic chain them.
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+export ADDER_MAP_FILE :=
+
+# CORNERS
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# TIMING REPAIR AFTER THE TREE
+# The flow's own repair after the tree keeps the constraints read before it, so the hook
+# reads them again once the tree is built; SDC_FILE is no longer set at that stage.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export AUTSWING_SDC = $(SDC_FILE)
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# TIMING REPAIR
+# Sizing the mapped netlist before placement costs many minutes and little slack, so ABC's
+# buffers are removed and the placed netlist is repaired instead.
+export REMOVE_ABC_BUFFERS = 1
+export TNS_END_PERCENT = 10
+export SKIP_LAST_GASP = 1
+
+# Repair after global routing is left out: on this design it costs as much as the repair
+# after the tree.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# conb_1 beside some cells breaks npc.2, so it is padded before every legalisation.
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
+
+# FINAL REPORT
+# No supply drop analysis: the grid is the platform's own and no figure reads it.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
