@@ -20,8 +20,8 @@ package autswing_pkg;
   // framing words at any skew that is taken.
   localparam int GUARD = 1024;
   // TX marker cycle to the RX cycle that takes it, at zero reset skew (logic bench case reset_skew_0)
-  localparam int LATENCY_MIN = 8;
-  localparam int LATENCY_MAX = 8;
+  localparam int LATENCY_MIN = 9;
+  localparam int LATENCY_MAX = 9;
   /* verilator lint_off UNUSEDPARAM */
   localparam int LATENCY_SPREAD = 0;
   /* verilator lint_on UNUSEDPARAM */
