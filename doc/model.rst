@@ -33,8 +33,12 @@ Each slicer decides at
 and gives 1 when v(t_s) exceeds v_os = v_os0 - trim_step_mv (trim - 32), with the threshold
 moved by half the hysteresis towards its previous decision. j is Gaussian jitter of the clock
 path, d(code) the delay line's table, and v_os0 and the skew are the lane's own. Lane 0 has no
-offset or skew. Lanes 1 to 7 draw offsets of 9 mV sigma at the slicer input and skews within
-+-150 ps from a fixed-seed generator of the model's own, so every run is the same. The
+offset or skew. Lanes 1 to 7 draw offsets of a nominal 10 mV sigma at the pads
+(``OFFSET_SIGMA_PADS_MV`` in ``model/lane_pkg.sv``), multiplied by the corner's measured preamp
+gain to refer them to the slicer input, and skews within +-150 ps, from a fixed-seed generator
+of the model's own, so every run is the same. The value is nominal because benches share no
+results; the offset bench holds the measured untrimmed sigma at the pads to at most 10 mV
+(rows ``offset_even_untrimmed`` and ``offset_odd_untrimmed``). The
 deserialiser divides the delayed clock by four and delivers q[2k] from the even slicer and
 q[2k+1] from the odd one, q[0] first.
 

@@ -12,10 +12,11 @@ which each lane delays through its own 6-bit delay line. There is no equaliser a
 This repository holds one data lane and the clock lane in transistors (xschem leaf cells and
 hand-written SPICE levels) with the package model, the link logic in SystemVerilog, and a
 real-number model of the lane on which the logic trains eight lanes. The codes that the logic
-finds on model lane 0 are the codes of the transistor lane. The receiver front end is drawn in
-Magic (`layout/`): the termination and the preamplifier return extracted to the lane, while the
-drawn slicer still misses its hysteresis row, so the lane runs the slicer's schematic (see
-`signoff/pending`). The logic has not been through the flow yet.
+finds on model lane 0 are the codes of the transistor lane. The receiver front end (rx_term,
+rx_preamp and both rx_slicers) is drawn in Magic (`layout/`) and returns extracted to every
+bench of the lane; the other cells are simulated as their schematics. The logic has a flow
+configuration for the stock OpenROAD flow (`flow/`), which does not yet route within CI's
+budget (see Flow below and `signoff/pending`).
 
 ## Block diagram
 
@@ -77,6 +78,14 @@ PRBS7 with even and odd slicers kept apart and centred modulo one UI, bit slip o
 word, and lane-to-lane alignment on the marker with one common valid. A lane whose calibration,
 scan or marker fails is flagged and masked.
 
+The receiver's timeline allows a reset skew of up to G = 1,024 core cycles against the
+transmitter. Every lane's pipeline latency from the transmitter's marker cycle to the receiver
+cycle that takes it was measured at zero skew as 9 cycles (logic bench case `reset_skew_0`), so
+L_min = L_max = 9 and the spread dL is 0. The marker must arrive at the receiver's own cycle
+between 16,383 + L_max - G and 16,383 + L_min + G, and the delay-code scan runs from
+4,096 + G + L_max to 12,288 - G + L_min, so no code is scanned on idle or framing words at any
+skew that is taken. Every lane trains for a skew up to G - dL and every lane flags beyond G.
+
 | address | register |
 |---|---|
 | 0x00, 0x01, 0x02 | swing code (5 bits), termination code (3 bits), one UI in delay codes (per part, written once) |
@@ -85,6 +94,35 @@ scan or marker fails is flagged and masked.
 | 0x10 + 16 lane + 0 to 8 | even trim, odd trim, delay code, status, alignment, error count, transmit delay, even and odd centres |
 
 `doc/model.rst` describes the model, its parameters and the training run.
+
+## Flow
+
+`make flow` takes the logic (`autswing_top`, all eight lanes) through the stock OpenROAD flow
+on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, repairs at the kit's
+ss_100C_1v60 and ff_n40C_1v95 Liberty, and `autswing/flow.py` times the routed database at each
+corner alone under a 5% derate and prints setup and hold slack, the derate, route and antenna
+violations, area, cell count and power.
+
+| clock | period | note |
+|---|---|---|
+| clk | 8 ns | core, 125 MHz |
+| tx_clk | 4 ns, rising 2 ns after clk | TX word clock, mesochronous, at the phase `tx_gearbox` assumes |
+| rx_clk0 to rx_clk7 | 4 ns | lane clocks; each `lane_fifo` crossing is bounded by one capture period with hold not checked |
+
+The flow does not yet fit CI, and its bench is not in `signoff/autswing.toml`. A run of this
+configuration (commit e88af8b, stopped in the second detailed-route pass) gave:
+
+| figure | value |
+|---|---|
+| cells / area after synthesis | 60,901 / 511,013 um2 |
+| setup slack at ss_100C_1v60 / ff_n40C_1v95, global-route parasitics | -5.971 / +0.660 ns |
+| hold slack at ss_100C_1v60 / ff_n40C_1v95, same | +0.109 / +0.066 ns |
+| detailed-route violations after the first pass | 39,279 |
+| CPU time up to the stop | about 145 minutes |
+
+The setup misses are long paths from the lane FIFO's head and the lane's pop logic into the
+training arithmetic, which needs pipelining, and the route needs routability-driven placement
+back. Power was not reached. All five flow rows are on the pending list.
 
 ## Results
 
@@ -278,14 +316,17 @@ The design machines carry ngspice, xschem, Magic, KLayout, Verilator, Icarus Ver
 command.
 
 ```
-make gds                        # the drawn front-end cells, from layout/*.tcl into build/layout/
-make layout                     # the same, then Magic's DRC, signoff extract (LVS) and doc/layout_*.png
-make model                      # Verilator builds of the model and the logic bench, the Icarus reset test
-make logic                      # the logic bench and the reset test
-make lane CORNER=tt_25C_1v80    # the transistor lane at one corner (about 30 CPU minutes)
-make blocks CORNER=ss_125C_1v71 # trims, model parameters, block benches and training at one corner
-make sweeps                     # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
-make test                       # unit tests, then signoff run on both configurations
+make gds                         # the drawn front-end cells, from layout/*.tcl into build/layout/
+make layout                      # the same, then Magic's DRC, signoff extract (LVS) and doc/layout_*.png
+make model                       # Verilator builds of the model and the logic bench, the Icarus reset test
+make logic                       # the logic bench and the reset test
+make lane CORNER=tt_25C_1v80     # the transistor lane at one corner (about 14 CPU minutes)
+make blocks CORNER=ss_125C_1v71  # trims, delay table, model parameters and training at one corner
+make margins CORNER=ss_125C_1v71 # the block-margin decks at one corner
+make cmloop CORNER=ff_n40C_1v89  # the CM loop's .ac run and idle power-up at one corner
+make flow                        # the logic through the stock OpenROAD flow (outside CI, see Flow)
+make sweeps                      # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
+make test                        # unit tests, then signoff run on both configurations
 ```
 
 `python3 -m autswing.deck bench/NAME.sp --corner NAME` runs one deck while designing, with the
