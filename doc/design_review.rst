@@ -256,7 +256,9 @@ to D3 to keep them apart from the review findings that follow.
        the other slicer's kick on the shared preamp output appears to cancel the input. The lane
        itself carries PRBS7 with no error at every corner with the whole front end drawn, and tt
        and ff show none of these errors (clean-clone CI run of commit 8baa380).
-     - blocks bench decks frontend300, frontend400 and deser2, listed in ``signoff/pending``.
+     - margins bench decks frontend300, frontend400 and deser2 (rows ``slicer_errors_small_*``,
+       ``slicer_resolve_*``, ``deser_errors_2mv`` and ``deser_setup_margin_*``), listed in
+       ``signoff/pending``; see findings 19 to 22.
 
 Fourth review
 -------------

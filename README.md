@@ -311,9 +311,10 @@ pending list.
 
 ## Set-up
 
-The design machines carry ngspice, xschem, Magic, KLayout, Verilator, Icarus Verilog, the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy and `signoff`. `.ci/run` installs the rest and runs the test
-command.
+The design machines carry ngspice, xschem, Magic, KLayout, Verilator, Icarus Verilog, Yosys,
+OpenROAD with the stock flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 and
+`signoff`. `.ci/run` installs make, g++ and the Python packages, takes `$FLOW_HOME` from a login
+shell where it is unset, and runs the test command.
 
 ```
 make gds                         # the drawn front-end cells, from layout/*.tcl into build/layout/
