@@ -385,3 +385,32 @@ Logic
 - **Quiet values on garbled waveforms.** ``measure.crossings`` took NaN as below the
   threshold and accepted empty or one-point arrays, and the lane's analysis helpers returned
   empty or NaN results. They now raise an error.
+
+Flow
+----
+
+- **ABC had no delay target.** The flow read the SDC's ``-period $core_period`` as a literal and
+  gave ABC no period. ``ABC_CLOCK_PERIOD_IN_PS`` is set in ``flow/config.mk``.
+- **Chained full adders at ss.** The kit's full-adder cells take about 1 ns each at
+  ss_100C_1v60, and the training counters chained them into 24 ns paths. With
+  ``ADDER_MAP_FILE`` empty, ABC maps the adders itself and the worst path before repair fell to
+  12.4 ns.
+- **TX clock tree shorter than the core's.** CTS does not balance between clocks, and tx_clk's
+  registers had 0.67 ns of latency against 2.33 ns for the core registers at ss.
+  ``flow/post_cts.tcl`` adds delay cells on tx_clk after the tree is built.
+- **insert_buffer on a clock net crashed OpenROAD** while naming the new instance.
+  ``-load_pins`` with ``-buffer_name`` works.
+- **Sizing before placement took over 10 minutes** on about 5,000 failing endpoints. ABC's
+  buffers are removed and the placed netlist is repaired instead.
+- **Long paths in the lanes' logic.** ``tx_gearbox``'s byte shifter sat in the 2 ns window from
+  clk to tx_clk, ``rx_gearbox``'s slip shifter had half a lane-clock period, and
+  ``prbs_check`` counted runs and errors through a 16-stage serial chain (27 ns at ss). The TX
+  bytes now leave the shifter on the core clock, rx_word and the slip are registered before the
+  shifter (one lane clock more of latency, so the marker window's latency is 9 cycles), and the
+  checker's counts are worked out in parallel. Paths from ``lane_fifo``'s combinational head into
+  deskew, offset calibration and the checker still miss setup by up to 5.97 ns at ss.
+- **The route does not finish in CI's budget.** The 60,901-cell logic took about 145 CPU
+  minutes up to the second detailed-route pass, which still had 39,279 violations after the
+  first. Pin access alone ran for 12 minutes in global and 14 in detailed routing, and
+  routability-driven placement had been turned off for speed. The flow bench stays out of the
+  configuration until the logic is pipelined and smaller.
