@@ -1,97 +1,192 @@
 CPU time of the benches
 =======================
 
-CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 8baa380, on 8 cores with nothing else running.
-The table is written by ``python3 -m autswing.cputime`` from that run's folders.
+CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 37e5d49 with nothing else running,
+on AMD EPYC, 8 cores. The table is written by ``python3 -m autswing.cputime`` from that run's folders;
+a fault's rows are the reruns of its row's bench in the planted copy.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Run
+     - Bench
      - Corner
      - Runs
      - CPU minutes
-   * - blocks
+   * - sign-off
+     - blocks
      - ff_n40C_1v89
      - 1
-     - 52.5
-   * - blocks
+     - 9.9
+   * - sign-off
+     - blocks
      - ss_125C_1v71
      - 1
-     - 46.0
-   * - blocks
+     - 8.3
+   * - sign-off
+     - blocks
      - tt_25C_1v80
      - 1
-     - 42.6
-   * - lane
+     - 8.8
+   * - sign-off
+     - cmloop
      - ff_n40C_1v89
      - 1
-     - 37.3
-   * - lane
+     - 1.0
+   * - sign-off
+     - cmloop
      - ss_125C_1v71
      - 1
-     - 28.5
-   * - lane
+     - 0.7
+   * - sign-off
+     - cmloop
      - tt_25C_1v80
      - 1
-     - 31.2
-   * - offset
+     - 0.7
+   * - sign-off
+     - lane
+     - ff_n40C_1v89
+     - 1
+     - 18.5
+   * - sign-off
+     - lane
+     - ss_125C_1v71
+     - 1
+     - 14.7
+   * - sign-off
+     - lane
+     - tt_25C_1v80
+     - 1
+     - 16.0
+   * - sign-off
+     - logic
+     - tt_25C_1v80
+     - 1
+     - 3.2
+   * - sign-off
+     - margins
+     - ff_n40C_1v89
+     - 1
+     - 13.1
+   * - sign-off
+     - margins
+     - ss_125C_1v71
+     - 1
+     - 11.5
+   * - sign-off
+     - margins
+     - tt_25C_1v80
+     - 1
+     - 10.6
+   * - sign-off
+     - offset
      - tt_25C_1v80
      - 30
-     - 72.1
+     - 38.0
+   * - fault cm_amplifier_inputs
+     - cmloop
+     - ff_n40C_1v89
+     - 1
+     - 0.8
+   * - fault cm_amplifier_inputs
+     - cmloop
+     - ss_125C_1v71
+     - 1
+     - 0.7
+   * - fault cm_amplifier_inputs
+     - cmloop
+     - tt_25C_1v80
+     - 1
+     - 1.0
+   * - fault logic_wrap_rule
+     - logic
+     - tt_25C_1v80
+     - 1
+     - 3.1
+   * - fault slicer_trim_reversed
+     - blocks
+     - ff_n40C_1v89
+     - 1
+     - 6.4
+   * - fault slicer_trim_reversed
+     - blocks
+     - ss_125C_1v71
+     - 1
+     - 6.2
+   * - fault slicer_trim_reversed
+     - blocks
+     - tt_25C_1v80
+     - 1
+     - 6.7
 
-In all 310 CPU minutes. The logic bench, the logic fault's rebuild and rerun, the Verilator builds and the unit tests do not print their CPU time and are not in the table.
+In all 180 CPU minutes: sign-off 155, fault cm_amplifier_inputs 2, fault logic_wrap_rule 3, fault slicer_trim_reversed 19. The builds (netlists, layouts, Verilator) and the unit tests do not print their CPU time and are not in the table.
 
 The 15 costliest deck runs, each summed over corners and samples (ngspice's own CPU time):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Run
+   * - Run
+     - Bench
+     - Deck run
      - CPU minutes
-   * - offset
+   * - sign-off
+     - offset
      - frontend
-     - 64.6
-   * - lane
+     - 34.5
+   * - sign-off
      - lane
-     - 54.0
-   * - blocks
-     - slicer_trim
-     - 26.8
-   * - blocks
+     - lane
+     - 22.2
+   * - sign-off
+     - margins
      - deser2
-     - 17.8
-   * - blocks
+     - 9.5
+   * - sign-off
+     - margins
+     - slicer_trim
+     - 8.0
+   * - sign-off
+     - margins
      - deser60
-     - 17.6
-   * - lane
-     - delay
-     - 10.0
-   * - blocks
-     - delay
-     - 9.9
-   * - lane
+     - 6.8
+   * - sign-off
+     - blocks
      - params_hysteresis
-     - 9.3
-   * - blocks
+     - 6.3
+   * - sign-off
+     - lane
      - params_hysteresis
-     - 9.2
-   * - blocks
-     - powerup_data
-     - 8.3
-   * - blocks
+     - 6.2
+   * - sign-off
+     - blocks
      - params_pulse
-     - 8.2
-   * - lane
+     - 6.1
+   * - sign-off
+     - lane
      - params_pulse
-     - 8.2
-   * - blocks
-     - clk_buffer
-     - 5.9
-   * - blocks
-     - frontend400
-     - 5.7
-   * - offset
-     - clock
-     - 5.6
+     - 6.0
+   * - sign-off
+     - blocks
+     - delay
+     - 5.1
+   * - sign-off
+     - lane
+     - delay
+     - 5.1
+   * - fault slicer_trim_reversed
+     - blocks
+     - params_pulse
+     - 4.9
+   * - fault slicer_trim_reversed
+     - blocks
+     - params_hysteresis
+     - 4.1
+   * - fault slicer_trim_reversed
+     - blocks
+     - delay
+     - 3.5
+   * - sign-off
+     - blocks
+     - params_clock
+     - 3.2

@@ -126,13 +126,15 @@ back. Power was not reached. All five flow rows are on the pending list.
 
 ## Results
 
-The figures below are as printed by the `blocks`, `lane`, `offset` and `logic` benches and by
-`signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 8baa380 (`make test`).
-`autswing` ended `SIGNOFF OPEN`, failing only the flow rows, which are on the pending list, and
-`rx_frontend` ended `SIGNOFF PASS`. In that run the lane, blocks and offset benches simulate
-rx_term, rx_preamp and rx_slicer extracted from their layouts and every other cell as its
-schematic (xschem netlists with junction areas, and estimated wire loads between the cells).
-Figures marked "model" come from the real-number model.
+The figures below are as printed by the `lane`, `blocks`, `margins`, `cmloop`, `offset` and
+`logic` benches and by `signoff/rx_frontend.toml`'s decks in the clean-clone CI run of commit 37e5d49 (`make test`), unless a
+table says otherwise. `autswing` ended `SIGNOFF OPEN`: what failed is the flow rows, whose bench
+is not in the configuration yet, and the margin rows of the slicer and the deserialiser at ss
+(and one at tt), all on the pending list. The three faults of that configuration were caught,
+and `rx_frontend` ended `SIGNOFF PASS` with its layout fault caught by LVS. In that run every
+bench simulates rx_term, rx_preamp and rx_slicer extracted from their layouts and every other
+cell as its schematic (xschem netlists with junction areas, and estimated wire loads between
+the cells). Figures marked "model" come from the real-number model.
 The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns preamble, on the codes
 that the logic found on model lane 0 at the same corner; a run of 152 bits proves no low error
 rate. A limit marked "plan" is a target of the architecture, and "project" a row of
@@ -140,7 +142,7 @@ rate. A limit marked "plan" is a target of the architecture, and "project" a row
 
 ### Drawn front end (signoff/rx_frontend.toml, every cell extracted)
 
-`signoff run signoff/rx_frontend.toml` in the clean-clone CI run of commit 8baa380 ends
+`signoff run signoff/rx_frontend.toml` in the clean-clone CI run of commit 37e5d49 ends
 `SIGNOFF PASS`: DRC and LVS clean on all three cells and every row met at every corner.
 
 | row | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
@@ -160,7 +162,9 @@ same decks on the current schematics (`signoff sim signoff/rx_frontend.toml BENC
 ss clock to q is a design run of the front-end deck on the extracted netlist with the slicer's
 schematic put back. The rest of the schematic column is the clean-clone CI run of commit
 cf85c1b, before the preamp's load units were shortened and before the slicer was resized and
-drawn, so those rows compare two designs as well as two netlists.
+drawn, so those rows compare two designs as well as two netlists. This table was not rerun for
+commit 37e5d49, whose lane and margin figures are in the tables below; its front-end clock to q
+was read by the front-end deck before that deck timed itself from the measured clock edges.
 
 | figure | tt extracted / schematic | ss extracted / schematic | ff extracted / schematic |
 |---|---|---|---|
@@ -183,17 +187,17 @@ resolves later than its schematic, which the front-end and deserialiser decks sh
 
 ### Lane (transistors, with the aggressor switching)
 
-Clean-clone CI run of commit 8baa380, with rx_term, rx_preamp and rx_slicer extracted.
+The clean-clone CI run of commit 37e5d49, with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 |
-| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.7 / 0.85 | 159.4 / 0.91 | 30 mV and 0.6 UI at ss |
-| eye at the slicer input: height (mV) / width (UI) | 363.6 / 0.89 | 293.0 / 0.84 | 400.3 / 0.91 | |
+| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.7 / 0.85 | 159.4 / 0.92 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 366.2 / 0.89 | 293.0 / 0.84 | 399.8 / 0.92 | |
 | model's eye at the slicer input, same bits and window (mV / UI) | 365.9 / 0.90 | 296.5 / 0.84 | 394.3 / 0.92 | |
-| model against transistors: height / width error (%) | 0.63 / 0.50 | 1.2 / 0.57 | 1.5 / 0.68 | 20 |
+| model against transistors: height / width error (%) | 0.09 / 0.40 | 1.2 / 0.57 | 1.4 / 0.28 | 20 |
 | codes from model lane 0: delay / even trim / odd trim | 32 / 32 / 32 | 9 / 32 / 32 | 56 / 32 / 32 | |
-| slicer decisions from the eye centre (UI) | 0.040 | 0.029 | 0.068 | 0.1 (project) |
+| slicer decisions from the eye centre (UI) | 0.044 | 0.029 | 0.064 | 0.1 (project) |
 | energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.39 | 2.95 | 3.92 | 16 at tt (stretch 10) |
 | of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.86 / 0.37 | 0.93 / 0.13 / 1.56 / 0.33 | 1.10 / 0.16 / 2.23 / 0.43 | |
 
@@ -204,15 +208,24 @@ at the corner (78, 85 and 59 ps).
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| training cycles of eight lanes (model) | 8,716 | 8,751 | 8,739 | 20,000 |
+| training cycles of eight lanes (model) | 8,725 | 8,760 | 8,748 | 20,000 |
 | eye width at 1e-12, estimate (model) | 0.879 | 0.820 | 0.908 | 0.5 (stretch) |
 | noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.60 / 0.38 | 0.66 / 0.56 | 0.54 / 0.29 | |
 | one UI in delay codes (per-part register) | 36.7 | 32.4 | 40.7 | |
 | TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.8 / -27.1 / -2.2 | -17.0 / -60.7 / -2.6 | -27.1 / -15.1 / -1.5 | |
 
-The logic bench (`logic`, RTL around eight model lanes on the nominal parameters, and the reset
-test in Icarus) ran 18 cases with 0 failures. The logic fault (`tests/faults/logic_wrap_rule.patch`,
-the UI-wrap rule of deskew dropped) was caught by the same bench, and the layout fault by LVS.
+Lanes 1 to 7 of the training run carry offsets of a nominal 10 mV sigma at the pads, times the
+corner's preamp gain, and skews within +-150 ps. The logic bench (`logic`, RTL around eight model
+lanes on the nominal parameters, and the reset test in Icarus) ran 21 cases with 0 failures,
+among them the reset skews of 0, +-1,024 (train to the zero-skew codes), +-1,025 and +-1,536
+(every lane flags) and a receiver released 1,044 to 1,046 cycles first (every lane flags).
+
+| fault (patch applied to a copy) | slip | caught by |
+|---|---|---|
+| `tests/faults/logic_wrap_rule.patch` | deskew's UI-wrap rule dropped | logic bench, case `wrap_centres` (1 failure) |
+| `tests/faults/slicer_trim_reversed.patch` | the drawn slicer's trim bits enter the trim inverters on the A side instead of the B side, so the trim moves the threshold the wrong way | `training_cycles` 20,480 at every corner, every lane flagged |
+| `tests/faults/cm_amplifier_inputs.patch` | the CM loop's error amplifier inputs swapped in tx_bridge | cmloop's idle power-up error -250, -211 and -276 mV at tt, ss and ff |
+| `tests/faults/layout_pair_order.patch` | the preamp pair's last two drain strips drawn A B instead of B A | LVS of `signoff/rx_frontend.toml` |
 
 ### Offset over mismatch (transistors, 30 fixed seeds at tt)
 
@@ -222,6 +235,7 @@ the UI-wrap rule of deskew dropped) was caught by the same bench, and the layout
 | offset at the pads after trim, worst (mV) | 1.73 | 2.04 | 8 |
 | trim codes found | 19 to 41 | 22 to 39 | |
 | samples whose decision changes between the final code and its neighbour | 26 of 30 | 26 of 30 | listed in pending |
+| untrimmed sigma held to the model's nominal (mV) | 8.40 | 6.61 | 10 (project) |
 | clock duty error: mean / sigma / worst (ps) | 2.3 / 4.1 / 9.5 | | 50 (project) |
 | clock lane preamp DC offset at the pads, sigma (mV) | 4.24 | | 2 (plan), listed in pending |
 
@@ -229,36 +243,57 @@ The bench reads each decision about 1 ns after its run's clock starts, so these 
 offsets; the trim gates settle for about 10 ns, and the offset in operation is not measured
 (listed in pending).
 
-### Blocks (transistors)
+### Blocks, margins and CM loop (transistors)
 
-| figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+The `blocks` bench holds the trims, the delay table, the model's parameters and the training;
+`margins` runs the block-margin decks and `cmloop` the CM loop's .ac run and idle power-up. All
+figures are from the clean-clone CI run of commit 37e5d49, with the three front-end cells extracted.
+
+| blocks | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | far-end swing after trim (mV) | 80.7 | 79.8 | 80.0 | 70.4 to 89.6 |
 | far-end common mode (mV) | 349.5 | 344.6 | 361.9 | 300 to 400 |
 | trim codes: termination / DAC | 4 / 15 | 7 / 14 | 2 / 16 | |
 | termination after trim (ohm) | 101.1 | 102.2 | 97.1 | |
-| delay line: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
-| delay line: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
-| CM loop phase margin, DAC code 0 / 31 (degrees) | 101 / 108 | 101 / 113 | 103 / 108 | 60 (plan) |
+| delay line, rising edge: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
+| delay line, rising edge: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
+| delay line, falling edge: largest / smallest step / range (ps) | 17.7 / 11.8 / 854 | 18.8 / 7.9 / 944 | 16.8 / 8.1 / 780 | |
+| slicer hysteresis, drawn (model parameter, mV) | 0.40 | 0.65 | 0.25 | 1 |
+
+| margins | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| slicer, 30 mV pad step at CM 300 mV: errors / clock to q even, odd (ps) | 0 / 531, 530 | 0 / 691, 688 | 0 / 410, 409 | 0 errors (project) |
+| slicer, 2 mV pad step: wrong decisions of 10 at CM 300 / 400 mV | 0 / 0 | 1 / 0 | 0 / 0 | 0 (project), listed in pending |
+| slicer, 2 mV pad step: clock to q even, odd at CM 300 mV (ps) | 586, 592 | 950 (the wrong one), 785 | 447, 451 | |
+| slicer, 2 mV pad step: core resolved before its own reset, even / odd at CM 300, then 400 mV (ps) | 196 / 156, 196 / 157 | 15 / 32, 59 / 32 | 287 / 253, 287 / 253 | 50 (project), listed in pending |
+| slicer trim: largest step at the pads as read (mV) / range (mV) | 2.50 / +54, -49 | 2.50 / +59, -53 | 1.96 / +50, -48 | 2 mV step (plan), listed in pending |
+| deserialiser, 60 mV slicer input: errors / least setup / hold margin against the cells' own (ps) | 0 / 98 / 292 | 0 / -8 / 410 | 0 / 175 / 236 | 50 ps (project), listed in pending |
+| deserialiser, 2 mV slicer input: errors / least setup / hold margin (ps) | 0 / 44 / 294 | 24 / -114 / 394 | 0 / 160 / 236 | 50 ps (project), listed in pending |
+| deserialiser, 60 / 2 mV: least setup slack as pin separation (ps) | 213 / 136 | 135 / 32 | 279 / 227 | |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) |
-| serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | |
+| serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | 0 errors (project) |
 | package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
-| clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | |
+| clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | 45 to 55 % (project) |
 | preamp gain at pad CM 300 / 400 mV, drawn slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
 | preamp bandwidth at pad CM 300 / 400 mV, drawn slicers as load (GHz) | 2.22 / 2.20 | 1.87 / 1.83 | 2.70 / 2.68 | |
-| slicer, 30 mV pad step: errors / clock to q (ps) | 0 / 535 | 2 / 722 | 0 / 409 | listed in pending |
-| slicer, 2 mV pad step at CM 300 / 400: wrong decisions of 10 | 0 / 0 | 5 / 5 | 0 / 0 | listed in pending |
-| slicer hysteresis, drawn (mV) | 0.40 | 0.65 | 0.25 | 1 |
-| slicer trim: largest step at the pads as read (mV) / range (mV) | 2.50 / +54, -49 | 2.50 / +59, -53 | 1.96 / +50, -48 | 2 mV step (plan), listed in pending |
-| deserialiser, 60 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 213 / 210 | 0 / 135 / 278 | 0 / 279 / 166 | 50 ps slack (plan) |
-| deserialiser, 2 mV slicer input: errors / least setup / least hold slack (ps) | 0 / 136 / 210 | 24 / 31 / 278 | 0 / 227 / 166 | 50 ps slack (plan), listed in pending |
 
-All figures are from the clean-clone CI run of commit 8baa380, with the three front-end cells
-extracted.
+| cmloop | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
+|---|---|---|---|---|
+| CM loop phase margin, DAC code 0 / 31 (degrees) | 101 / 108 | 101 / 113 | 103 / 108 | 60 (plan) |
+| CM loop low-frequency gain, DAC code 0 / 31 | 5.5 / 3.5 | 4.9 / 2.3 | 5.9 / 4.4 | |
+| CM power-up from 0 V, idle: settling (ns) / error (mV) | 163 / -8.4 | 173 / 2.0 | 155 / -12.0 | 2000 ns, 20 mV (plan) |
+
+The front-end deck measures each slicer's clock edge at its own pin in a first run, places the
+pad data half a UI from each decision and reads q 950 ps after the measured edge; a decision
+whose q never toggles counts 950 ps. The deserialiser deck sweeps rx_demux2's and rx_divider's
+own setup and hold times at the corner in the same transient and takes every stage's margin as
+its pin separation less the receiving cell's time.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
 corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
+The clean-clone CI run of commit 37e5d49 took 27.7 minutes on 8 cores and its benches, fault
+reruns included, printed 180 CPU minutes against the plan's 150 (listed in `signoff/pending`).
 
 ## Notes on the figures
 
@@ -279,15 +314,18 @@ corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time
   cancel the kick (`doc/failures.rst`).
 - Drawn, the preamp's load units are 4.4 um long (1.26 kohm) instead of 6.8 um, so that it keeps
   its bandwidth with its own wiring and the drawn slicers as load; its gain at ss fell from 2.27
-  to 2.01. The drawn slicer resolves later than its schematic at ss, and a 2 mV pad step there
-  now gives 5 wrong decisions of 10, where the other slicer's kick on the shared preamp output
-  appears to cancel the input. The largest trim step reads 2.50 mV at tt and ss, which is
-  the trim deck's ceiling, against the plan's 2 mV. All three are listed in `signoff/pending`.
+  to 2.01. The drawn slicer resolves later than its schematic at ss. With the front-end deck
+  timed from the slicers' own clock edges, no 30 mV decision is wrong at any corner, but on a
+  2 mV pad step at ss the cores resolve only 15 to 59 ps before their own resets and one
+  decision of ten is wrong, and the deserialiser's first 1:2 latches miss their own setup time
+  by up to 114 ps with 2 mV at the slicer inputs. The largest trim step reads 2.50 mV at tt and
+  ss, which is the trim deck's ceiling, against the plan's 2 mV. These are the slicer and
+  divider work still to come, and each is listed in `signoff/pending`.
 - The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 4
   even and 4 odd samples of 30 the decision did not change between the final code and its
   neighbour, which the logic's check would flag; the offset after trim is within the limit in
   every sample. This stays listed until it is understood.
-- The model's slicer-input eye agrees with the transistors' within 5% because it carries three
+- The model's slicer-input eye agrees with the transistors' within 2% because it carries three
   edge shifts of the transmitter measured at the corner; a plain pulse-response sum was 0.07 UI
   too wide (`doc/model.rst`).
 - The clock lane's preamp keeps 4.24 mV sigma of DC offset against the plan's 2 mV (2.92 mV
