@@ -103,16 +103,22 @@ def read(path):
 
 
 # REPORT PARSING
+def once_each(pairs, kinds, what):
+    """{kind: value} of (kind, value) pairs in which each of KINDS appears exactly once."""
+    found = {}
+    for kind, value in pairs:
+        if kind in found:
+            raise FlowError(f"{what} printed its {kind} figure twice")
+        found[kind] = value
+    if set(found) != set(kinds):
+        raise FlowError(f"{what} printed no parsable {' or '.join(kinds)} figure")
+    return found
+
+
 def slacks(text):
     """Setup and hold slack in ns of one corner's timing log."""
-    found = {}
-    for kind, value in SLACK.findall(text):
-        if kind in found:
-            raise FlowError(f"{kind} slack printed twice")
-        found[kind] = float(value)
-    if set(found) != {"setup", "hold"}:
-        raise FlowError("the timing log has no parsable setup or hold slack")
-    return found
+    pairs = ((kind, float(value)) for kind, value in SLACK.findall(text))
+    return once_each(pairs, ("setup", "hold"), "the timing log")
 
 
 def worst(per_corner):
@@ -132,14 +138,8 @@ def route_violations(text):
 
 def antenna_violations(text):
     """Net violations that check_antennas found; it must report both its counts exactly once."""
-    found = {}
-    for count, kind in ANTENNA.findall(text):
-        if kind in found:
-            raise FlowError(f"check_antennas printed its {kind} count twice")
-        found[kind] = int(count)
-    if set(found) != {"net", "pin"}:
-        raise FlowError("check_antennas printed no net or pin count")
-    return found["net"]
+    pairs = ((kind, int(count)) for count, kind in ANTENNA.findall(text))
+    return once_each(pairs, ("net", "pin"), "check_antennas")["net"]
 
 
 def design_area(text):
