@@ -123,7 +123,7 @@ cwire_ck250 ck250 0 20f
 
 * SETUP SWEEP CELLS
 * One rx_demux2 and two rx_divider cells on a supply of their own take data edges that come 7.5 to
-* 18 ps closer to their clock edges from one trial to the next. Each is driven as in the tree: the
+* 18 ps closer to their clock edges from one trial to the next. Each is driven and loaded as in the tree: the
 * demux2 clock through an inverter of the divider's output size with the wire of even500, its data
 * through one of the demux2 output size, the dividers' clock as ckb and their rst as odd500.
 .func sweep_ramp(x) = {min(max(x/30p + 0.5, 0), 1)}
@@ -145,6 +145,11 @@ xsweepdn sweepd sweepdsource 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.64 nf=1 ad=0
 cwire_sweepck sweepck 0 4f
 cwire_sweepd sweepd 0 5f
 xsweepdemux sweepd sweepck sweepq0 sweepq1 sweep 0 rx_demux2
+* outputs loaded as evena and evenb: the next stage's data input and its wire
+xsweepnext0 sweepq0 sweepck sweepnext0a sweepnext0b sweep 0 rx_demux2
+xsweepnext1 sweepq1 sweepck sweepnext1a sweepnext1b sweep 0 rx_demux2
+cwire_sweepq0 sweepq0 0 5f
+cwire_sweepq1 sweepq1 0 5f
 
 * dividers: a 1 GHz clock rising near 2 + j ns
 bsweepdivck sweepdivcksource 0 v={vdd}*pwl(time - 1n*floor(time/1n), 0, 0.5, 15p, 1, 485p, 1, 515p, 0, 985p, 0, 1n, 0.5)
@@ -161,6 +166,10 @@ xreleasep release releasesource sweep sweep sky130_fd_pr__pfet_01v8 L=0.15 W=1.6
 xreleasen release releasesource 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1 m=1
 cwire_release release 0 5f
 xsweeprelease sweepdivck release releaseq releaseqb sweep 0 rx_divider
+* q loaded as even250: the reset input of the next divider and its wire; qb as ck250's wire
+xreleasenext sweepdivck releaseq releasenextq releasenextqb sweep 0 rx_divider
+cwire_releaseq releaseq 0 5f
+cwire_releaseqb releaseqb 0 5f
 
 * assert: rst is high at the edge near 2 + 4k ns, low for the next two, which toggle q to 1 and
 * back to 0, and rises s before the fourth, which keeps q low when rst is taken high in time.
@@ -171,6 +180,9 @@ xassertp assert assertsource sweep sweep sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 n
 xassertn assert assertsource 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.3 ps=2.3 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0 mult=1 m=1
 cwire_assert assert 0 5f
 xsweepassert sweepdivck assert assertq assertqb sweep 0 rx_divider
+xassertnext sweepdivck assertq assertnextq assertnextqb sweep 0 rx_divider
+cwire_assertq assertq 0 5f
+cwire_assertqb assertqb 0 5f
 
 .csparam tstop={tstop}
 .csparam tcheck={tcheck}
