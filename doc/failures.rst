@@ -358,6 +358,11 @@ Timed benches and margins
 - **Setup sweep start state.** The first trial of a setup sweep depended on the state the
   cell started in, because q could already hold the new value. Warm-up trials now run before
   the reference trial.
+- **Setup-sweep cells without their load.** The deserialiser deck's swept rx_demux2 and
+  rx_divider first drove nothing, where the tree's cells drive the next stage's input. Each now
+  drives a copy of its next stage and the wire estimate. The least setup margin at ss moved from
+  -8.2 to -4.2 ps at 60 mV and from -114 to -96 ps at 2 mV, because the loaded cell's reference
+  delay is longer and its swept setup time shorter (design runs of the margins bench).
 - **Singular matrix under KLU.** ``bench/model_clock.sp`` at tt (at a delay-line node) and
   ``bench/clk_buffer.sp`` at ss stopped at the operating point with a singular matrix.
   ngspice recovered with gmin stepping, but the log check failed the run. Both decks stay on

@@ -267,8 +267,8 @@ figures are from the clean-clone CI run of commit 37e5d49, with the three front-
 | slicer, 2 mV pad step: clock to q even, odd at CM 300 mV (ps) | 586, 592 | 950 (the wrong one), 785 | 447, 451 | |
 | slicer, 2 mV pad step: core resolved before its own reset, even / odd at CM 300, then 400 mV (ps) | 196 / 156, 196 / 157 | 15 / 32, 59 / 32 | 287 / 253, 287 / 253 | 50 (project), listed in pending |
 | slicer trim: largest step at the pads as read (mV) / range (mV) | 2.50 / +54, -49 | 2.50 / +59, -53 | 1.96 / +50, -48 | 2 mV step (plan), listed in pending |
-| deserialiser, 60 mV slicer input: errors / least setup / hold margin against the cells' own (ps) | 0 / 98 / 292 | 0 / -8 / 410 | 0 / 175 / 236 | 50 ps (project), listed in pending |
-| deserialiser, 2 mV slicer input: errors / least setup / hold margin (ps) | 0 / 44 / 294 | 24 / -114 / 394 | 0 / 160 / 236 | 50 ps (project), listed in pending |
+| deserialiser, 60 mV slicer input: errors / least setup / hold margin against the cells' own (ps) | 0 / 104 / 294 | 0 / -4 / 410 | 0 / 180 / 236 | 50 ps (project), listed in pending |
+| deserialiser, 2 mV slicer input: errors / least setup / hold margin (ps) | 0 / 35 / 295 | 24 / -96 / 394 | 0 / 154 / 236 | 50 ps (project), listed in pending |
 | deserialiser, 60 / 2 mV: least setup slack as pin separation (ps) | 213 / 136 | 135 / 32 | 279 / 227 | |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV) | not run | 191 / 2.9 | 168 / -0.9 | 2000 ns, 20 mV (plan) |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | 0 errors (project) |
@@ -286,8 +286,11 @@ figures are from the clean-clone CI run of commit 37e5d49, with the three front-
 The front-end deck measures each slicer's clock edge at its own pin in a first run, places the
 pad data half a UI from each decision and reads q 950 ps after the measured edge; a decision
 whose q never toggles counts 950 ps. The deserialiser deck sweeps rx_demux2's and rx_divider's
-own setup and hold times at the corner in the same transient and takes every stage's margin as
-its pin separation less the receiving cell's time.
+own setup and hold times at the corner in the same transient, each swept cell loaded by the next
+stage as in the tree, and takes every stage's margin as its pin separation less the receiving
+cell's time. The two deserialiser margin rows above come from design runs of the margins bench
+at each corner after the swept cells were given that load (commit 783958f's deck); the CI run of
+37e5d49 swept them unloaded and gave -8 and -114 ps at ss and 98 and 44 ps at tt.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
@@ -318,7 +321,7 @@ reruns included, printed 180 CPU minutes against the plan's 150 (listed in `sign
   timed from the slicers' own clock edges, no 30 mV decision is wrong at any corner, but on a
   2 mV pad step at ss the cores resolve only 15 to 59 ps before their own resets and one
   decision of ten is wrong, and the deserialiser's first 1:2 latches miss their own setup time
-  by up to 114 ps with 2 mV at the slicer inputs. The largest trim step reads 2.50 mV at tt and
+  by up to 96 ps with 2 mV at the slicer inputs. The largest trim step reads 2.50 mV at tt and
   ss, which is the trim deck's ceiling, against the plan's 2 mV. These are the slicer and
   divider work still to come, and each is listed in `signoff/pending`.
 - The offset bench repeats offset_cal's search on transistors, where ngspice adds no noise. In 4
