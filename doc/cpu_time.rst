@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 37e5d49 with nothing else running,
+CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 12f33d2 with nothing else running,
 on AMD EPYC, 8 cores. The table is written by ``python3 -m autswing.cputime`` from that run's folders;
 a fault's rows are the reruns of its row's bench in the planted copy.
 
@@ -17,22 +17,22 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - blocks
      - ff_n40C_1v89
      - 1
-     - 9.9
+     - 7.9
    * - sign-off
      - blocks
      - ss_125C_1v71
      - 1
-     - 8.3
+     - 6.8
    * - sign-off
      - blocks
      - tt_25C_1v80
      - 1
-     - 8.8
+     - 7.2
    * - sign-off
      - cmloop
      - ff_n40C_1v89
      - 1
-     - 1.0
+     - 1.1
    * - sign-off
      - cmloop
      - ss_125C_1v71
@@ -47,42 +47,42 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - lane
      - ff_n40C_1v89
      - 1
-     - 18.5
+     - 16.1
    * - sign-off
      - lane
      - ss_125C_1v71
      - 1
-     - 14.7
+     - 12.1
    * - sign-off
      - lane
      - tt_25C_1v80
      - 1
-     - 16.0
+     - 13.5
    * - sign-off
      - logic
      - tt_25C_1v80
      - 1
-     - 3.2
+     - 3.7
    * - sign-off
      - margins
      - ff_n40C_1v89
      - 1
-     - 13.1
+     - 15.9
    * - sign-off
      - margins
      - ss_125C_1v71
      - 1
-     - 11.5
+     - 14.1
    * - sign-off
      - margins
      - tt_25C_1v80
      - 1
-     - 10.6
+     - 13.5
    * - sign-off
      - offset
      - tt_25C_1v80
      - 30
-     - 38.0
+     - 28.2
    * - fault cm_amplifier_inputs
      - cmloop
      - ff_n40C_1v89
@@ -92,34 +92,34 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - cmloop
      - ss_125C_1v71
      - 1
-     - 0.7
+     - 0.6
    * - fault cm_amplifier_inputs
      - cmloop
      - tt_25C_1v80
      - 1
-     - 1.0
+     - 0.9
    * - fault logic_wrap_rule
      - logic
      - tt_25C_1v80
      - 1
-     - 3.1
+     - 3.4
    * - fault slicer_trim_reversed
      - blocks
      - ff_n40C_1v89
      - 1
-     - 6.4
+     - 7.5
    * - fault slicer_trim_reversed
      - blocks
      - ss_125C_1v71
      - 1
-     - 6.2
+     - 6.3
    * - fault slicer_trim_reversed
      - blocks
      - tt_25C_1v80
      - 1
-     - 6.7
+     - 6.9
 
-In all 180 CPU minutes: sign-off 155, fault cm_amplifier_inputs 2, fault logic_wrap_rule 3, fault slicer_trim_reversed 19. The builds (netlists, layouts, Verilator) and the unit tests do not print their CPU time and are not in the table.
+In all 168 CPU minutes: sign-off 142, fault cm_amplifier_inputs 2, fault logic_wrap_rule 3, fault slicer_trim_reversed 21. The builds (netlists, layouts, Verilator) and the unit tests do not print their CPU time and are not in the table.
 
 The 15 costliest deck runs, each summed over corners and samples (ngspice's own CPU time):
 
@@ -133,60 +133,60 @@ The 15 costliest deck runs, each summed over corners and samples (ngspice's own 
    * - sign-off
      - offset
      - frontend
-     - 34.5
+     - 25.4
    * - sign-off
      - lane
      - lane
-     - 22.2
+     - 19.9
    * - sign-off
      - margins
      - deser2
-     - 9.5
+     - 12.2
    * - sign-off
      - margins
      - slicer_trim
-     - 8.0
+     - 10.0
    * - sign-off
      - margins
      - deser60
-     - 6.8
-   * - sign-off
-     - blocks
-     - params_hysteresis
-     - 6.3
-   * - sign-off
-     - lane
-     - params_hysteresis
-     - 6.2
-   * - sign-off
-     - blocks
-     - params_pulse
-     - 6.1
-   * - sign-off
-     - lane
-     - params_pulse
-     - 6.0
-   * - sign-off
-     - blocks
-     - delay
-     - 5.1
-   * - sign-off
-     - lane
-     - delay
-     - 5.1
+     - 9.1
    * - fault slicer_trim_reversed
      - blocks
      - params_pulse
+     - 5.3
+   * - sign-off
+     - blocks
+     - params_pulse
+     - 5.2
+   * - sign-off
+     - lane
+     - params_pulse
+     - 5.2
+   * - sign-off
+     - blocks
+     - params_hysteresis
+     - 5.0
+   * - sign-off
+     - lane
+     - params_hysteresis
      - 4.9
    * - fault slicer_trim_reversed
      - blocks
      - params_hysteresis
-     - 4.1
+     - 4.4
+   * - sign-off
+     - blocks
+     - delay
+     - 3.7
+   * - sign-off
+     - lane
+     - delay
+     - 3.7
+   * - sign-off
+     - margins
+     - powerup_data
+     - 3.6
    * - fault slicer_trim_reversed
      - blocks
      - delay
      - 3.5
-   * - sign-off
-     - blocks
-     - params_clock
-     - 3.2

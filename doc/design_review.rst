@@ -399,7 +399,9 @@ time constants are estimates.
      - 150 CPU minutes with the flow and four faults. blocks keeps the trims, the delay table,
        the model's parameters and the training; the block-margin decks form the margins
        bench; the CM fault runs the short cmloop bench.
-     - The CPU table in ``doc/cpu_time.rst``, which names its host.
+     - The CPU table in ``doc/cpu_time.rst``, which names its host. Not met yet: the benches
+       print more than 150 CPU minutes without the flow, and the flow does not fit at all
+       (``ci-time`` and ``flow`` in ``signoff/pending``).
    * - 28
      - Seeding the model from the offset bench would make benches share results.
      - row 8 not reproducible

@@ -288,15 +288,17 @@ pad data half a UI from each decision and reads q 950 ps after the measured edge
 whose q never toggles counts 950 ps. The deserialiser deck sweeps rx_demux2's and rx_divider's
 own setup and hold times at the corner in the same transient, each swept cell loaded by the next
 stage as in the tree, and takes every stage's margin as its pin separation less the receiving
-cell's time. The two deserialiser margin rows above come from design runs of the margins bench
-at each corner after the swept cells were given that load (commit 783958f's deck); the CI run of
-37e5d49 swept them unloaded and gave -8 and -114 ps at ss and 98 and 44 ps at tt.
+cell's time. The two deserialiser margin rows above are from the clean-clone CI run of commit
+12f33d2, whose deck gives the swept cells that load; the CI run of 37e5d49 swept them unloaded
+and gave -8 and -114 ps at ss and 98 and 44 ps at tt. Every other figure of these tables is the
+same in both runs.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
 corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
-The clean-clone CI run of commit 37e5d49 took 27.7 minutes on 8 cores and its benches, fault
-reruns included, printed 180 CPU minutes against the plan's 150 (listed in `signoff/pending`).
+The clean-clone CI run of commit 12f33d2 took 26.0 minutes on 8 cores and its benches, fault
+reruns included, printed 168 CPU minutes against the plan's 150 (listed in `signoff/pending`);
+the run of 37e5d49 printed 180.
 
 ## Notes on the figures
 
