@@ -56,6 +56,9 @@ cwire_ckn ckn 0 200f
 set num_threads=1
 
 * OPERATING POINT
+* Each analysis and each point of the DC sweep finds its own operating point, and source stepping
+* needs fewer Newton iterations for them than gmin stepping, with the same figures.
+option gminsteps=0
 op
 let preamp_out_cm_mv = 1000 * (v(outp) + v(outn)) / 2
 echo "preamp_out_cm_mv = $&preamp_out_cm_mv"
@@ -87,8 +90,8 @@ echo "clock_noise_mv = $&clock_noise_mv"
 setplot const
 
 * DC TRANSFER
-* For the saturation fit, out to twice the far-end swing at the pads. At ff each point needs gmin
-* stepping and costs about a second, so the points are few.
+* For the saturation fit, out to twice the far-end swing at the pads. Each point needs its own
+* source stepping, so the points are few.
 dc vdiff -0.32 0.32 0.08
 wrdata transfer.txt v(padp,padn) v(outp,outn)
 .endc
