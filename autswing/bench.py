@@ -146,8 +146,8 @@ def trim_termination(ctx):
 
 
 def trim_swing(ctx, term_code):
-    """DAC code nearest the target swing: two codes give the slope, then the neighbours of the
-    estimate are simulated (the swing rises with the code)."""
+    """DAC code nearest the target swing: two codes give the slope, then the search steps from the
+    estimate towards the target while the swing comes nearer (the swing rises with the code)."""
     found = {}
 
     def swing_at(code):
@@ -159,14 +159,10 @@ def trim_swing(ctx, term_code):
     low, high = swing_at(8), swing_at(24)
     if high <= low:
         raise BenchError(f"swing: {low:.1f} mV at code 8 and {high:.1f} mV at code 24 do not rise")
-    estimate = min(31, max(0, round(8 + (SWING_TARGET - low) * 16 / (high - low))))
-    candidates = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 31]
-    swings = [swing_at(code) for code in candidates]
-    code = candidates[measure.nearest(swings, SWING_TARGET)]
-    if code in (candidates[0], candidates[-1]) and 0 < code < 31:
-        step = -1 if code == candidates[0] else 1
-        while 0 <= code + step <= 31 and abs(swing_at(code + step) - SWING_TARGET) < abs(swing_at(code) - SWING_TARGET):
-            code += step
+    code = min(31, max(0, round(8 + (SWING_TARGET - low) * 16 / (high - low))))
+    step = 1 if swing_at(code) < SWING_TARGET else -1
+    while 0 <= code + step <= 31 and abs(swing_at(code + step) - SWING_TARGET) < abs(swing_at(code) - SWING_TARGET):
+        code += step
     figures = found[code]
     return code, figures["swing_mv"], need(figures, "common_mode_mv", "swing"), need(figures, "near_common_mode_mv", "swing")
 

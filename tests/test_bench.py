@@ -299,3 +299,35 @@ def test_a_later_list_that_fails_fails_the_call(monkeypatch):
     ctx, _ = fake_context(monkeypatch, {"cells": {}, "other": {"x": 1.0}})
     with pytest.raises(bench.BenchError, match="demux2_setup_rise_ps"):
         ctx.run_all([("a.sp", "cells", None), ("b.sp", "other", None)], bench.deser_decks, workers=2)
+
+
+# SWING TRIM
+def swing_context(monkeypatch, millivolts_per_code, offset):
+    """Context whose swing deck gives a swing linear in the DAC code."""
+    ran = []
+
+    def run(self, deck_name, tag, params=None, may_fail=None):
+        code = params["dac_code"]
+        ran.append(code)
+        swing = offset + millivolts_per_code * code
+        return {"swing_mv": swing, "common_mode_mv": 350.0, "near_common_mode_mv": 350.0}
+
+    monkeypatch.setattr(bench.Context, "run", run)
+    return bench.Context("tt", "tt", 1.8, None, None, []), ran
+
+
+@pytest.mark.parametrize("slope, offset", [(5.0, 4.0), (5.0, 1.0), (4.9, 3.0), (2.0, 40.0), (3.0, -30.0), (20.0, -100.0)])
+def test_swing_trim_takes_the_nearest_code(monkeypatch, slope, offset):
+    ctx, ran = swing_context(monkeypatch, slope, offset)
+    code, swing, _, _ = bench.trim_swing(ctx, 4)
+    swings = [offset + slope * each for each in range(32)]
+    assert code == measure.nearest(swings, bench.SWING_TARGET)
+    assert swing == swings[code]
+    assert len(ran) == len(set(ran))
+
+
+def test_swing_trim_runs_four_decks_when_the_estimate_is_right(monkeypatch):
+    ctx, ran = swing_context(monkeypatch, 5.0, 4.0)
+    code, _, _, _ = bench.trim_swing(ctx, 4)
+    assert code == 15
+    assert sorted(ran) == [8, 15, 16, 24]
