@@ -37,6 +37,10 @@ cwire_out out 0 10f
 
 .control
 set num_threads=1
+
+* SAVED VECTORS
+* Only what is read below is kept, because storing every node slows the run.
+save v(half) v(win) v(settle) v(in) v(out) i(vdd)
 op
 let level = v(half)
 let span = v(win)
