@@ -36,10 +36,15 @@ cload_dob dob 0 10f
 .control
 set num_threads=1
 
+* SAVED VECTORS
+* Only what is read below is kept, because storing every node slows the run.
+save v(vdd) v(sensev) v(arrival) v(slp) v(sln) v(cka) v(do) v(dob)
+
 * REFERENCE RUN
 * The step crosses zero at the slicer input in the middle of the reset phase, away from the
-* kickback of both clock edges, which gives the delay from the pad step to the slicer input.
-tran 5p 2n
+* kickback of both clock edges, which gives the delay from the pad step to the slicer input. The
+* run ends once the deciding clock edge has passed.
+tran 5p 1.5n
 let vh = v(vdd)[0] / 2
 let sense = v(sensev)[0]
 let start = v(arrival)[0]
@@ -72,8 +77,10 @@ let sense = $sense
 * BISECTION ON THE ARRIVAL
 * An early step gives the new decision and a late one the old. The SR latch holds q through the
 * reset phase, where it is read. The bracket is 100 ps before to 200 ps after the clock edge at
-* the slicer input; a result at either end means that the decision did not flip inside it.
+* the slicer input; a result at either end means that the decision did not flip inside it. Each
+* trial ends just after q is read, because nothing later is used.
 let tread = tclock + 0.9e-9
+let tstop = tread + 10e-12
 let early = tclock - preamp_delay - 100e-12
 let late = tclock - preamp_delay + 200e-12
 let lo = early
@@ -82,7 +89,7 @@ let k = 0
 while k < 8
   let trial = (lo + hi) / 2
   alter varrival dc = $&trial
-  tran 5p 2n
+  tran 5p $&tstop
   let q = -10
   let qb = -10
   meas tran q find v(do) at=$&tread
