@@ -95,7 +95,8 @@ def pulse_schedule():
     quiet_from = serial_launch(last_down) + 2 * PULSE_WINDOW
     aggressor_up = math.ceil((quiet_from - bench.AGGRESSOR_LAUNCH) / bench.UI - 1e-9)
     aggressor_down = aggressor_up + 2 * window
-    stop = aggressor_launch(aggressor_down) + PULSE_WINDOW + bench.UI
+    # The run ends one step past the last window that is read.
+    stop = aggressor_launch(aggressor_down) + PULSE_WINDOW + bench.TRAN_STEP
 
     words = math.ceil((stop - SERIAL_START) / bench.WORD) + 1
     high = [(victim_up, victim_down), (odd_up, odd_down), (quick_up, last_down)]

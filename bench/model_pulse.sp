@@ -56,6 +56,10 @@ cload_dob dob 0 5f
 .control
 set num_threads=1
 
+* SAVED VECTORS
+* Only what is read below is kept, because storing every node slows the run.
+save v(slp) v(sln) v(fp) v(fn)
+
 * OPERATING POINTS
 * Source stepping finds both operating points in about a fifth of the iterations that gmin
 * stepping takes, and the waveforms and figures are the same.
