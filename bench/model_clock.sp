@@ -63,6 +63,10 @@ cwire_ckn ckn 0 200f
 
 .control
 set num_threads=1
+
+* SAVED VECTORS
+* Only what is read below is kept, because storing every node slows the run.
+save v(cfp) v(cfn) v(xcrx.clp) v(xcrx.cln) v(ckp) v(ckd) v(ckb) v(cka)
 run
 wrdata waves.txt v(cfp,cfn) v(xcrx.clp,xcrx.cln) v(ckp) v(ckd) v(ckb) v(cka)
 .endc
