@@ -152,6 +152,22 @@ Bench speed and design runs
   of volts after their last edge and the pad eye read -29 mV. Each source holds its last level.
 - **Larger steps move the clock.** At a 50 or 100 ps maximum step the delayed slicer clock moved
   by 30 to 45 ps, so the step bound stays at 25 ps.
+- **Shorter delay-table windows.** A 4 ns window and 0.6 ns of settling a code at ss moved the
+  rising delays by up to 1.26 ps and the falling ones by up to 9.6 ps, because the line's bias is
+  still settling more than 4 ns after a code change. The deck keeps 5 ns and 1 ns a code.
+- **Device bypass moved the figures.** ``option bypass=1`` moved the delay of code 1 from
+  1555.11 to 1553.32 ps, and in the hysteresis deck the fine falling ramp's hold no longer set q,
+  so the deck failed. It is not used.
+- **Hysteresis ramps depend on their start.** Three passes (2, 0.25 and 0.05 mV) in place of the
+  deck's ramps moved both thresholds at ss by one fine step and read 0.55 mV of hysteresis against
+  0.65; a 20 ps step bound did the same. The slicer's threshold depends on how long the ramp has
+  run, so the deck keeps its ramps and 10 ps bound.
+- **Aperture at a 10 ps step.** Rise and fall each moved one bisection step (90.43 to 89.26 and
+  79.88 to 81.05 ps), so the deck keeps 5 ps.
+- **Source stepping is not cheaper everywhere.** In the clock-path and aperture decks it gave
+  singular-matrix warnings at ff, which the log check fails; in the swing deck it cost 14 to 21%
+  more at ss and tt; in the trim deck it moved the ss trim step by 0.0012 mV. Only the preamp deck
+  uses it (fewer Newton iterations at tt and ff, more at ss).
 
 Offset bench
 ------------
