@@ -5,6 +5,9 @@ clk_buffer from the clock lane's preamplifier to eight lanes
 .param freq=1e9
 .param code=0
 
+* KLU factors this matrix faster than Sparse, and the deck runs no .noise.
+.option klu
+
 * SUPPLIES
 * The delay lines that load the outputs have their own supply, so vbuf measures the buffer alone.
 vbuf vdd 0 {vdd}
@@ -65,7 +68,8 @@ set num_threads=1
 op
 let level = v(half)
 set vhs = "$&level"
-tran 10p 7.5n
+* A 20 ps step bound moves the duty by at most 0.06% and the delay by 1.4 ps against 10 ps.
+tran 20p 7.5n
 let vh = $vhs
 let vdiff = v(inp) - v(inn)
 
