@@ -5,8 +5,7 @@ clk_buffer from the clock lane's preamplifier to eight lanes
 .param freq=1e9
 .param code=0
 
-* KLU factors this matrix faster than Sparse, and the deck runs no .noise.
-.option klu
+* Sparse, because KLU warns of a singular matrix at the delay lines' segment nodes.
 
 * SUPPLIES
 * The delay lines that load the outputs have their own supply, so vbuf measures the buffer alone.
