@@ -168,6 +168,19 @@ Bench speed and design runs
   singular-matrix warnings at ff, which the log check fails; in the swing deck it cost 14 to 21%
   more at ss and tt; in the trim deck it moved the ss trim step by 0.0012 mV. Only the preamp deck
   uses it (fewer Newton iterations at tt and ff, more at ss).
+- **KLU in the clock-buffer deck.** Every run printed a singular matrix at rx_delay's segment
+  node ``xp8.seg2``, which the deck check fails; the figures alone had looked the same. The deck
+  keeps the default solver, at a 20 ps step bound, which moves the duty cycle by at most 0.06%.
+- **An offset search tuned on the schematic slicer.** A start from the trim code with a typical
+  slope used fewer runs in design runs, which simulate the schematic slicer (about 1,700 of
+  distance a volt), but more under sign-off, which extracts it (130 to 180 a volt). The search
+  was left as it was.
+- **A node hint in the front-end deck** changed which DC solution the latches start from and
+  flipped the 2 mV decision at ss, and saved no CPU. It is not used.
+- **Margins decks at their floor.** The deserialiser decks take about 18,400 Newton steps at their
+  20 ps bound over 76 ns, of which reading costs 1.3 of 146 CPU s at ss; a 30 ps bound saved 13%
+  and moved the 60 mV setup margin from 6.99 to 2.32 ps, and one deck for both amplitudes cost
+  more than two. A 100 ps bound on the CM power-up moved its CM error from 2.74 to 4.91 mV.
 
 Offset bench
 ------------
