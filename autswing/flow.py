@@ -1,4 +1,8 @@
-"""Take the logic through the stock OpenROAD flow on sky130hd and time the routed layout at the slow and fast corners."""
+"""Take the logic through the stock OpenROAD flow on sky130hd and time the routed layout at the slow and fast corners.
+
+rx_lane is hardened once as a block and placed eight times by the top. Both routed databases
+are timed at each corner: the block with its own constraints, the top with the block's timing
+model of that corner, and every figure is the worse, or the sum, of the two."""
 
 import argparse
 import math
@@ -19,7 +23,12 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
 DESIGN = "autswing_top"
+BLOCK = "rx_lane"
+BLOCK_CONFIG = ROOT / "flow" / BLOCK / "config.mk"
+BLOCK_SDC = ROOT / "flow" / BLOCK / "constraint.sdc"
+BLOCK_COPIES = 8
 PLATFORM = "sky130hd"
+CELL_LEF = "platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef"
 NUM_CORES = 3
 TIMEOUT_MINUTES = 230
 DERATE_PCT = 5
@@ -47,9 +56,10 @@ def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
-def folders(work):
-    """The flow's own folders for this design under the work folder."""
-    tail = Path(PLATFORM) / DESIGN / "base"
+def folders(work, nickname=DESIGN):
+    """The flow's own folders for one design under the work folder; a block's nickname is
+    the top's name and its own."""
+    tail = Path(PLATFORM) / nickname / "base"
     return {name: work / name / tail for name in ("results", "logs", "reports", "objects")}
 
 
@@ -181,58 +191,141 @@ def power_mw(text):
     return found
 
 
+# BLOCK ABSTRACT
+def gate_areas(lef_text):
+    """{(cell, pin): gate area in um2} of every pin that carries ANTENNAGATEAREA in a cell LEF."""
+    areas = {}
+    for macro, body in re.findall(r"^MACRO (\S+)$(.*?)^END \1$", lef_text, re.MULTILINE | re.DOTALL):
+        for pin, pin_body in re.findall(r"^\s*PIN (\S+)$(.*?)^\s*END \1$", body, re.MULTILINE | re.DOTALL):
+            found = re.findall(r"ANTENNAGATEAREA\s+([0-9.]+)\s*;", pin_body)
+            if found:
+                areas[(macro, pin)] = sum(float(value) for value in found)
+    if not areas:
+        raise FlowError("the cell LEF gives no gate area")
+    return areas
+
+
+def port_gate_areas(netlist, areas):
+    """{net: gate area in um2} of the cell inputs on each net of a mapped Verilog netlist."""
+    loads = {}
+    for cell, connections in re.findall(r"^\s*(sky130_\S+)\s+\S+\s*\((.*?)\);", netlist,
+                                        re.MULTILINE | re.DOTALL):
+        for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", connections):
+            area = areas.get((cell, pin))
+            if area:
+                net = net.strip().lstrip("\\").strip()
+                loads[net] = loads.get(net, 0.0) + area
+    return loads
+
+
+def with_antenna_areas(abstract, loads):
+    """The block's abstract LEF with each input pin's gate area inside the block, which
+    OpenROAD's abstract leaves out, so that the top's antenna check and repair count it."""
+    def pin(match):
+        name, body = match.group(1), match.group(2)
+        if not re.search(r"DIRECTION INPUT\s*;", body) or re.search(r"USE (POWER|GROUND)", body):
+            return match.group(0)
+        if "ANTENNAGATEAREA" in body or not loads.get(name):
+            return match.group(0)
+        body = re.sub(r"(DIRECTION INPUT\s*;\n)", lambda m: m.group(1) +
+                      f"    ANTENNAGATEAREA {loads[name]:.6f} ;\n", body, count=1)
+        return f"  PIN {name}{body}END {name}"
+    text, count = re.subn(r"^  PIN (\S+)(.*?)END \1", pin, abstract, flags=re.MULTILINE | re.DOTALL)
+    if count == 0:
+        raise FlowError("the block's abstract has no pins")
+    return text
+
+
 # FLOW
+def time_corner(work, env, deadline, corner, name, odb, spef, liberty, sdc):
+    """One routed database timed at one corner; its slack, and the log's text."""
+    session = dict(env)
+    session.update({
+        "FLOW_ODB": str(odb),
+        "FLOW_SPEF": str(spef),
+        "FLOW_LIBERTY": " ".join(str(path) for path in liberty),
+        "FLOW_CORNER": corner,
+        "FLOW_DERATE_PCT": str(DERATE_PCT),
+        "FLOW_ANTENNAS": "1" if corner == "slow" else "0",
+        "AUTSWING_SDC": str(sdc),
+    })
+    for path in [odb, spef, *liberty]:
+        read(Path(path))
+    text = run(["openroad", "-no_init", "-no_splash", "-threads", str(NUM_CORES), "-exit", str(TIMING)],
+               session, work / f"timing_{corner}{name}.log", deadline, work)
+    if CORNER.findall(text) != [corner]:
+        raise FlowError(f"the timing log of corner {corner}{name} names no single corner")
+    return slacks(text), text
+
+
 def flow(work, env, deadline, resume):
     if not resume:
         for folder in ("results", "logs", "reports", "objects"):
             shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    paths = folders(work)
-    make = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
+    top = folders(work)
+    block = folders(work, f"{DESIGN}_{BLOCK}")
+    common = ["make", "-f", str(Path(env["FLOW_HOME"]) / "Makefile"), f"WORK_HOME={work}",
+              f"NUM_CORES={NUM_CORES}"]
 
-    # Metrics reports on every stage cost minutes on this design and no figure reads them, so
-    # only the final report step makes its own.
+    # Metrics reports on every stage cost minutes and no figure reads them, so only the final
+    # report step makes its own. The block goes first, to its routed database, final report and
+    # abstract; the top then reads the abstract and the timing models.
+    block_make = common + [f"DESIGN_CONFIG={BLOCK_CONFIG}"]
+    run(block_make + ["SKIP_REPORT_METRICS=1", "route"], env, work / "block_route.log", deadline, work)
+    run(block_make + [str(block["logs"] / "6_report.log")], env, work / "block_final.log", deadline, work)
+    run(block_make + ["generate_abstract"], env, work / "block_abstract.log", deadline, work)
+    abstract = block["results"] / f"{BLOCK}.lef"
+    loads = port_gate_areas(read(block["results"] / "6_final.v"),
+                            gate_areas(read(Path(env["FLOW_HOME"]) / CELL_LEF)))
+    abstract.write_text(with_antenna_areas(read(abstract), loads))
+
+    make = common + [f"DESIGN_CONFIG={CONFIG}"]
     run(make + ["SKIP_REPORT_METRICS=1", "route"], env, work / "route.log", deadline, work)
-    run(make + [str(paths["logs"] / "6_report.log")], env, work / "final.log", deadline, work)
+    run(make + [str(top["logs"] / "6_report.log")], env, work / "final.log", deadline, work)
 
     figures = {}
     per_corner = {}
+    antennas = 0
+    kit = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
     for corner, liberty in LIBERTY.items():
-        session = dict(env)
-        session.update({
-            "FLOW_ODB": str(paths["results"] / "6_final.odb"),
-            "FLOW_SPEF": str(paths["results"] / "6_final.spef"),
-            "FLOW_LIBERTY": str(Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / liberty),
-            "FLOW_CORNER": corner,
-            "FLOW_DERATE_PCT": str(DERATE_PCT),
-            "FLOW_ANTENNAS": "1" if corner == "slow" else "0",
-            "AUTSWING_SDC": str(SDC),
-        })
-        for name in ("FLOW_ODB", "FLOW_SPEF", "FLOW_LIBERTY"):
-            read(Path(session[name]))
-        text = run(["openroad", "-no_init", "-no_splash", "-threads", str(NUM_CORES), "-exit", str(TIMING)],
-                   session, work / f"timing_{corner}.log", deadline, work)
-        if CORNER.findall(text) != [corner]:
-            raise FlowError(f"the timing log of corner {corner} names no single corner")
-        per_corner[corner] = slacks(text)
-        if corner == "slow":
-            figures["antenna_violations"] = antenna_violations(text)
-        for kind, value in per_corner[corner].items():
-            print(f"{kind}_slack_{corner}_ns = {value:.4f}")
+        designs = (
+            ("_" + BLOCK, block, [kit / liberty], BLOCK_SDC),
+            ("", top, [kit / liberty, block["results"] / f"{BLOCK}_{corner}.lib"], SDC),
+        )
+        for name, paths, libraries, sdc in designs:
+            slack, text = time_corner(work, env, deadline, corner, name, paths["results"] / "6_final.odb",
+                                      paths["results"] / "6_final.spef", libraries, sdc)
+            per_corner[corner + name] = slack
+            if corner == "slow":
+                antennas += antenna_violations(text)
+            for kind, value in slack.items():
+                print(f"{kind}_slack_{corner}{name}_ns = {value:.4f}")
 
     slack = worst(per_corner)
     figures["setup_slack_ns"] = slack["setup"]
     figures["hold_slack_ns"] = slack["hold"]
     figures["derate_pct"] = DERATE_PCT
-    figures["route_violations"] = route_violations(read(paths["reports"] / "5_route_drc.rpt"))
-    final_log = read(paths["logs"] / "6_report.log")
-    figures["area_um2"] = design_area(final_log)
-    figures["cell_count"] = cell_count(final_log)
-    power = power_mw(read(paths["reports"] / "6_finish.rpt"))
-    if set(power) != set(LIBERTY):
-        raise FlowError(f"the final report gives power at {sorted(power)}, not at {sorted(LIBERTY)}")
-    figures["power_mw"] = max(power.values())
+    figures["route_violations"] = sum(route_violations(read(paths["reports"] / "5_route_drc.rpt"))
+                                      for paths in (block, top))
+    figures["antenna_violations"] = antennas
+
+    # The top's report counts each placed block as one instance of its abstract, whose
+    # timing model carries no power.
+    lane_log = read(block["logs"] / "6_report.log")
+    top_log = read(top["logs"] / "6_report.log")
+    figures["lane_area_um2"] = design_area(lane_log)
+    figures["lane_cell_count"] = cell_count(lane_log)
+    figures["area_um2"] = design_area(top_log)
+    figures["cell_count"] = cell_count(top_log) - BLOCK_COPIES + BLOCK_COPIES * figures["lane_cell_count"]
+    lane_power = power_mw(read(block["reports"] / "6_finish.rpt"))
+    top_power = power_mw(read(top["reports"] / "6_finish.rpt"))
+    # The block's report also has the typical corner of its typical timing model.
+    for power in (lane_power, top_power):
+        if not set(LIBERTY) <= set(power):
+            raise FlowError(f"the final report gives power at {sorted(power)}, not at {sorted(LIBERTY)}")
+    figures["lane_power_mw"] = max(lane_power.values())
+    figures["power_mw"] = max(top_power[corner] + BLOCK_COPIES * lane_power[corner] for corner in LIBERTY)
     return figures
 
 

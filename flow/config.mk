@@ -1,4 +1,6 @@
 export DESIGN_NAME = autswing_top
+# The Makefile names each block's folders after this, before it sets its own default.
+export DESIGN_NICKNAME = autswing_top
 export PLATFORM = sky130hd
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -6,9 +8,17 @@ PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
+# rx_lane's source is left out: its timing model stands for it, and the frontend would give the
+# black box the lane's local parameters, which the model lacks.
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/autswing_pkg.sv \
-  $(filter-out $(PROJECT_DIR)/rtl/autswing_pkg.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv))
+  $(filter-out $(PROJECT_DIR)/rtl/autswing_pkg.sv $(PROJECT_DIR)/rtl/rx_lane.sv,$(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# BLOCKS
+# rx_lane is most of the logic and is the same in every lane, so it is hardened once
+# (flow/rx_lane/config.mk) and placed eight times; the top's synthesis keeps it as a black box
+# and every step reads its abstract and its timing models.
+export BLOCKS = rx_lane
 
 # ABC maps with the typical Liberty, about half as slow as the slow corner, so its delay
 # target is half the core period. Adders are left to ABC too: the kit's full adder cells
@@ -19,8 +29,8 @@ export ADDER_MAP_FILE :=
 # CORNERS
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(ADDITIONAL_FAST_LIBS)
 export HOLD_SLACK_MARGIN = 0.05
 
 # TIMING REPAIR AFTER THE TREE
@@ -31,9 +41,15 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export AUTSWING_SDC = $(SDC_FILE)
 
 # FLOORPLAN AND PLACEMENT
-# The placer spreads cells where its routing estimate is congested. At 55% utilisation pin
-# access, the longest step of routing, ran slower than at 40%.
-export CORE_UTILIZATION = 40
+# Eight 340 um lanes in two rows of four, 40 um apart, with their pin edges facing a 160 um
+# channel for the rest of the logic (about 5,800 cells and 57,000 um2 after synthesis). A
+# block's abstract leaves only met5 over it, so the top's 600-odd ports sit on the left and
+# right edges, and 100 um strips beside the rows carry their wires to the channel.
+export DIE_AREA = 0 0 1680 920
+export CORE_AREA = 10.12 10.88 1669.76 908.48
+export PLACE_PINS_ARGS = -exclude top:* -exclude bottom:*
+export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macro_place.tcl
+export MACRO_PLACE_HALO = 10 10
 export PLACE_DENSITY = 0.55
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 1

@@ -59,8 +59,14 @@ set_input_delay -min [expr {0.05 * $core_period}] -clock clk $core_inputs
 set_output_delay -max [expr {0.3 * $core_period}] -clock clk $core_outputs
 set_output_delay -min 0.0 -clock clk $core_outputs
 
-set_output_delay -max [expr {0.2 * $word_period}] -clock tx_clk $word_outputs
-set_output_delay -min 0.0 -clock tx_clk $word_outputs
+# tx_serializer takes each word that changes 0.2 to 2.5 ns after a falling edge of its ck250,
+# the rising edge of tx_clk, and holds it until the next. tx_gearbox's output registers sit at
+# the latency of the core registers that they read, so the window is counted from the ideal
+# tx_clk edge, the serialiser's own clock edge.
+set tx_change_early 0.2
+set tx_change_late 2.5
+set_output_delay -max [expr {$word_period - $tx_change_late}] -clock tx_clk $word_outputs
+set_output_delay -min [expr {-$tx_change_early}] -clock tx_clk $word_outputs
 
 # rx_word changes within 0.5 ns of the rising edge of its lane's rx_clk and is taken on the
 # falling edge.

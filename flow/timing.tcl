@@ -1,5 +1,7 @@
 read_db $::env(FLOW_ODB)
-read_liberty $::env(FLOW_LIBERTY)
+foreach liberty $::env(FLOW_LIBERTY) {
+  read_liberty $liberty
+}
 
 set ::clock_tree_built 1
 source $::env(AUTSWING_SDC)
