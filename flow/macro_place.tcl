@@ -3,7 +3,7 @@
 # is on the 0.46 um column and 2.72 um row grid of the platform's sites and tracks.
 set column_pitch [expr {0.46 * 826}]
 set first_column [expr {0.46 * 218}]
-set rows [list [expr {2.72 * 15}] [expr {2.72 * 199}]]
+set rows [list [expr {2.72 * 15}] [expr {2.72 * 288}]]
 set orients {MX R0}
 
 set block [ord::get_db_block]

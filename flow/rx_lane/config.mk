@@ -42,6 +42,10 @@ export PLACE_DENSITY = 0.55
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 1
 
+# The ports' own buffers: left to itself the flow takes the smallest cell that buffers,
+# clkdlybuf4s15_1, a delay cell of about 0.8 ns at ss_100C_1v60 on every port.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
+
 # Every pin on the south edge: the top turns each lane's pin edge towards its own logic.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude top:*
 

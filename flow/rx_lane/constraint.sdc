@@ -28,25 +28,42 @@ set_false_path -hold -from [get_clocks clk] -to [get_clocks rx_clk]
 set_false_path -hold -from [get_clocks rx_clk] -to [get_clocks clk]
 
 # PORTS
-# The core-side ports meet registers and short logic of the top (phy_regs, bringup) across
-# the top's channel, so each side of the boundary takes 40% of the core period; the top's
-# timing with this block's timing model judges the whole path.
+# The core-side inputs come from registers of the top (phy_regs, bringup) across its channel,
+# about a quarter of the core period after the edge; the outputs meet the top's registers with
+# 40% of the period left for the channel. data_pop is the one input formed from the lanes
+# themselves: bringup ANDs every lane's head_valid and active and sends the result back to
+# each lane's FIFO in the same cycle, so that loop is shared out: head_valid and active leave
+# within 30% of the period, align_fail, a register of bringup that active follows, arrives
+# within 15%, and data_pop arrives at 60%. The top's timing with this block's timing model
+# judges every whole path.
 set words [get_ports {rx_word[*]}]
+set loop_in [get_ports data_pop]
+set early_in [get_ports align_fail]
+set loop_out [get_ports {head_valid active}]
 set core_inputs {}
 foreach port [all_inputs -no_clocks] {
-  if {![string match {rx_word*} [get_property $port name]]} {
+  if {![string match {rx_word*} [get_property $port name]] &&
+      [lsearch -exact {data_pop align_fail} [get_property $port name]] < 0} {
     lappend core_inputs $port
   }
 }
-set core_outputs [all_outputs]
+set core_outputs {}
+foreach port [all_outputs] {
+  if {[lsearch -exact {head_valid active} [get_property $port name]] < 0} {
+    lappend core_outputs $port
+  }
+}
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $core_inputs $words]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [all_inputs -no_clocks]]
 set_load 0.01 [all_outputs]
 
-set_input_delay -max [expr {0.4 * $core_period}] -clock clk $core_inputs
-set_input_delay -min [expr {0.05 * $core_period}] -clock clk $core_inputs
+set_input_delay -max [expr {0.25 * $core_period}] -clock clk $core_inputs
+set_input_delay -max [expr {0.15 * $core_period}] -clock clk $early_in
+set_input_delay -max [expr {0.6 * $core_period}] -clock clk $loop_in
+set_input_delay -min [expr {0.05 * $core_period}] -clock clk [concat $core_inputs $early_in $loop_in]
 set_output_delay -max [expr {0.4 * $core_period}] -clock clk $core_outputs
-set_output_delay -min 0.0 -clock clk $core_outputs
+set_output_delay -max [expr {0.7 * $core_period}] -clock clk $loop_out
+set_output_delay -min 0.0 -clock clk [concat $core_outputs $loop_out]
 
 # rx_word changes within 0.5 ns of the rising edge of rx_clk and is taken on the falling edge.
 set_input_delay -max 0.5 -clock rx_clk $words
