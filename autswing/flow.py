@@ -42,6 +42,8 @@ CORNER = re.compile(r"^corner (\S+)$", re.MULTILINE)
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
 ANTENNA = re.compile(r"Found (\d+) (net|pin) violations", re.MULTILINE)
 AREA = re.compile(r"^Design area (\d+(?:\.\d+)?) u(?:m)?\^2 (\d+(?:\.\d+)?)% utilization\.$", re.MULTILINE)
+POWER_SECTION = re.compile(r"^finish report_power$", re.MULTILINE)
+SECTION_END = re.compile(r"^={20,}$", re.MULTILINE)
 POWER_CORNER = re.compile(r"^Corner: (\S+)$", re.MULTILINE)
 POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$", re.MULTILINE)
 
@@ -172,7 +174,14 @@ def cell_count(text):
 
 
 def power_mw(text):
-    """Total power in mW at each corner of the final report."""
+    """Total power in mW at each corner of the final report's report_power section; the timing
+    reports before it name corners too."""
+    heads = list(POWER_SECTION.finditer(text))
+    if len(heads) != 1:
+        raise FlowError(f"the final report has {len(heads)} report_power sections, not one")
+    text = text[heads[0].end():]
+    end = SECTION_END.search(text)
+    text = text[:end.start()] if end else text
     marks = list(POWER_CORNER.finditer(text))
     if not marks:
         raise FlowError("the final report has no power at any corner")
@@ -274,11 +283,13 @@ def flow(work, env, deadline, resume):
     block_make = common + [f"DESIGN_CONFIG={BLOCK_CONFIG}"]
     run(block_make + ["SKIP_REPORT_METRICS=1", "route"], env, work / "block_route.log", deadline, work)
     run(block_make + [str(block["logs"] / "6_report.log")], env, work / "block_final.log", deadline, work)
-    run(block_make + ["generate_abstract"], env, work / "block_abstract.log", deadline, work)
+    # A new abstract is newer than every step of the top, so a resumed run keeps the one it has.
     abstract = block["results"] / f"{BLOCK}.lef"
-    loads = port_gate_areas(read(block["results"] / "6_final.v"),
-                            gate_areas(read(Path(env["FLOW_HOME"]) / CELL_LEF)))
-    abstract.write_text(with_antenna_areas(read(abstract), loads))
+    if not (resume and abstract.is_file()):
+        run(block_make + ["generate_abstract"], env, work / "block_abstract.log", deadline, work)
+        loads = port_gate_areas(read(block["results"] / "6_final.v"),
+                                gate_areas(read(Path(env["FLOW_HOME"]) / CELL_LEF)))
+        abstract.write_text(with_antenna_areas(read(abstract), loads))
 
     make = common + [f"DESIGN_CONFIG={CONFIG}"]
     run(make + ["SKIP_REPORT_METRICS=1", "route"], env, work / "route.log", deadline, work)

@@ -58,3 +58,38 @@ def test_missing_flow_home_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.environment()
+
+
+def test_block_abstract_gets_the_gate_area_inside_each_input():
+    areas = flow.gate_areas(case("cells.lef"))
+    assert areas == {("sky130_fd_sc_hd__buf_4", "A"): 0.2475, ("sky130_fd_sc_hd__and2_1", "A"): 0.126,
+                     ("sky130_fd_sc_hd__and2_1", "B"): 0.126}
+    loads = flow.port_gate_areas(case("block.v"), areas)
+    assert loads["data_pop"] == pytest.approx(0.2475)
+    assert loads["rx_word[1]"] == pytest.approx(3 * 0.126)
+    assert "clk" not in loads and "head_valid" not in loads
+    text = flow.with_antenna_areas(case("abstract.lef"), loads)
+    assert text.count("ANTENNAGATEAREA") == 2
+    assert "DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.247500 ;\n" in text
+    assert "ANTENNAGATEAREA 0.378000 ;\n    USE SIGNAL ;" in text
+    unchanged = case("abstract.lef")
+    for pin in ("clk", "head_valid", "VDD"):
+        start = unchanged.index(f"  PIN {pin}\n")
+        assert unchanged[start:unchanged.index(f"END {pin}", start)] in text
+
+
+def test_empty_cell_lef_or_pinless_abstract_fails():
+    with pytest.raises(flow.FlowError):
+        flow.gate_areas("VERSION 5.7 ;\n")
+    with pytest.raises(flow.FlowError):
+        flow.with_antenna_areas("MACRO rx_lane\nEND rx_lane\n", {"data_pop": 0.1})
+
+
+def test_power_is_read_from_the_report_power_section_alone():
+    timing = "finish report_checks -path_delay max\nCorner: slow\nStartpoint: a\n"
+    text = timing + case("finish.rpt") + "=" * 74 + "\nfinish report_checks\nCorner: fast\n"
+    assert flow.power_mw(text) == pytest.approx({"slow": 24.3, "fast": 42.9})
+    with pytest.raises(flow.FlowError, match="report_power"):
+        flow.power_mw(timing)
+    with pytest.raises(flow.FlowError, match="report_power"):
+        flow.power_mw(case("finish.rpt") + case("finish.rpt"))
