@@ -62,16 +62,16 @@ def test_missing_flow_home_fails(monkeypatch):
 
 def test_block_abstract_gets_the_gate_area_inside_each_input():
     areas = flow.gate_areas(case("cells.lef"))
-    assert areas == {("sky130_fd_sc_hd__buf_4", "A"): 0.2475, ("sky130_fd_sc_hd__and2_1", "A"): 0.126,
-                     ("sky130_fd_sc_hd__and2_1", "B"): 0.126}
+    assert areas == {("sky130_fd_sc_hd__buf_4", "A"): 0.2, ("sky130_fd_sc_hd__and2_1", "A"): 0.1,
+                     ("sky130_fd_sc_hd__and2_1", "B"): 0.1}
     loads = flow.port_gate_areas(case("block.v"), areas)
-    assert loads["data_pop"] == pytest.approx(0.2475)
-    assert loads["rx_word[1]"] == pytest.approx(3 * 0.126)
+    assert loads["data_pop"] == pytest.approx(0.2)
+    assert loads["rx_word[1]"] == pytest.approx(3 * 0.1)
     assert "clk" not in loads and "head_valid" not in loads
     text = flow.with_antenna_areas(case("abstract.lef"), loads)
     assert text.count("ANTENNAGATEAREA") == 2
-    assert "DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.247500 ;\n" in text
-    assert "ANTENNAGATEAREA 0.378000 ;\n    USE SIGNAL ;" in text
+    assert "DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.200000 ;\n" in text
+    assert "ANTENNAGATEAREA 0.300000 ;\n    USE SIGNAL ;" in text
     unchanged = case("abstract.lef")
     for pin in ("clk", "head_valid", "VDD"):
         start = unchanged.index(f"  PIN {pin}\n")
