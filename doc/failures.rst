@@ -506,3 +506,18 @@ Flow
   first. Pin access alone ran for 12 minutes in global and 14 in detailed routing, and
   routability-driven placement had been turned off for speed. The flow bench stays out of the
   configuration until the logic is pipelined and smaller.
+- **Port buffers were delay cells.** The flow buffered every port of the lane block with
+  ``clkdlybuf4s15_1``, about 0.8 ns at ss. ``BUFFER_PORTS_ARGS`` gives ``buf_4``.
+- **The slip shifter had a full lane-clock period, not half.** rx_gearbox's two 4:1 multiplexers in
+  series took 4.3 ns of its 4 ns at ss_100C_1v60. The slip is now held one-hot and each word bit
+  is one AND-OR (+0.117 ns in the routed lane block at ss).
+- **A narrow channel between the lanes.** With 160 um between the two rows of four lanes, about 700
+  nets between the lanes and phy_regs and the ports left 24% of the global-routing tiles over
+  capacity and global placement diverged. The channel is 400 um and the ports sit on the side
+  edges.
+- **The black box took the lane's parameters.** With rx_lane.sv among the top's sources, the
+  front end gave the black-box rx_lane the lane's local parameters and synthesis failed; the top
+  reads the block's netlist alone.
+- **The top's antenna repair routes the whole top again.** After a first detailed route clean of
+  route violations, each repair pass rerouted the whole top (87, 47, 26 and 21 nets in four passes,
+  9,909 CPU s), and the run was stopped. Not mended.

@@ -98,36 +98,43 @@ skew that is taken. Every lane trains for a skew up to G - dL and every lane fla
 ## Flow
 
 `make flow` takes the logic (`autswing_top`, all eight lanes) through the stock OpenROAD flow
-on sky130hd with `flow/config.mk` and `flow/constraint.sdc`, repairs at the kit's
-ss_100C_1v60 and ff_n40C_1v95 Liberty, and `autswing/flow.py` times the routed database at each
-corner alone under a 5% derate and prints setup and hold slack, the derate, route and antenna
-violations, area, cell count and power.
+on sky130hd in two levels: `rx_lane` is hardened once as a block (`flow/rx_lane/`, its own SDC
+with the lane clock and the `lane_fifo` crossing, a met1 and met4 grid whose stripes are its power
+pins) and placed eight times in the top (`flow/config.mk`, `flow/constraint.sdc`,
+`flow/macro_place.tcl`). Both levels repair at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty,
+and `autswing/flow.py` times the routed block with its own parasitics and the routed top with the
+block's timing models, each corner alone under a 5% derate, and prints the worse of the two for
+setup and hold slack, the derate, the sum of route and antenna violations, area, cell count and
+power.
 
 | clock | period | note |
 |---|---|---|
 | clk | 8 ns | core, 125 MHz |
-| tx_clk | 4 ns, rising 2 ns after clk | TX word clock, mesochronous, at the phase `tx_gearbox` assumes |
+| tx_clk | 4 ns, rising 2 ns after clk | TX word clock, mesochronous, at the phase `tx_gearbox` assumes; tx_word must change 0.2 to 2.5 ns after its rising edge, the falling edge of the serialiser's ck250 |
 | rx_clk0 to rx_clk7 | 4 ns | lane clocks; each `lane_fifo` crossing is bounded by one capture period with hold not checked |
 
 The flow does not yet fit CI, and its bench is not in `signoff/autswing.toml`. The last run
-(design run of `python3 -m autswing.flow` at commit f1e0f53, the logic of commit 2ec6ab9,
-synthesis to global route by the flow's make targets with the same settings) gave:
+(design run of `python3 -m autswing.flow` at commit f50af05) was stopped in the top's
+detailed-route antenna repair:
 
-| figure | value |
-|---|---|
-| cells / area after synthesis | 38,355 / 401,910 um2 (38,925 cells at the latest logic) |
-| global route | 0 overflow, pin access 1,806 CPU s on one thread |
-| detailed route | 0 violations after 9 iterations, 8,937 CPU s on three threads |
-| antennas | 0 after global route, 30 after detailed route, whose repair stopped the run |
-| setup slack at ss_100C_1v60 / ff_n40C_1v95, global-route parasitics | -1.201 / +1.108 ns |
-| hold slack at ss_100C_1v60 / ff_n40C_1v95, same | +0.134 / +0.079 ns |
-| CPU time up to the stop | about 196 minutes (97 minutes of wall time) |
+| figure | block (one lane, routed) | top (global route, lane timing models) |
+|---|---|---|
+| cells / area | 4,543 cells and 1,414 taps, 54,461 um2 in 340 x 340 um | about 72,000 um2 of cells outside the lanes, 1,680 x 1,164 um die |
+| setup slack ss / ff | -1.533 / +0.364 ns (routed parasitics) | -2.127 / -0.219 ns |
+| hold slack ss / ff | +0.101 / +0.059 ns | +0.166 / +0.141 ns |
+| route violations | 0 | 0 after the first detailed route; 9 in the fifth pass when stopped |
+| antenna violations | 0 | 2 at global route, 87 after the first detailed route, then 47, 26, 21 |
+| power (final report, a lane) | 13.4 mW slow / 19.6 mW fast | not reached |
+| CPU / wall | 1,583 s / 632 s | 596 s / 253 s to global route; 9,909 s / 4,037 s of detailed route in five passes |
 
-The remaining setup misses are rx_gearbox's slip path in half a lane-clock period, the TX word
-outputs against the balanced tx_clk tree, and three core paths of about 1 ns. Power and the
-final area were not reached. Pin access alone costs about 47 ms of CPU an instance, so the
-flow cannot fit CI's budget at this size. All five flow rows and the flow row are on the
-pending list.
+In all 201 CPU minutes and 83 wall minutes up to the stop. Without the antenna passes the flow
+would take about 60 CPU minutes (an estimate from the steps that ran, not a run). The setup
+misses are the top's clk tree, about 2.2 ns at ss across 1.66 mm, against port budgets counted
+from the ideal edge (`registers.read_data` -2.13 ns, the `lane_ready` and `lane_trained` outputs
+-1.95 ns, `tx_idle` and `tx_word` -1.72 ns), and the block's budgeted outputs (`active` -1.53 ns).
+The earlier flat run of all 38,355 cells (commit f1e0f53) took about 196 CPU minutes before its
+antenna repair stopped it, 8,937 of them in detailed routing. All five flow rows and the flow
+row are on the pending list.
 
 ## Results
 
