@@ -39,9 +39,10 @@ AGGRESSOR_LAUNCH = 0.4e-9
 # The transient starts from the operating point with the clock lane idle (zero differential,
 # the mean of the clock it will carry); the clock starts just before the first ck1g rising
 # edge. The AC-coupled clock buffer and the delay line's bias then take about 20 ns to settle,
-# so the first 20 ns are preamble.
+# so the first 20 ns are preamble. 184 bits leave 18 lane-clock words, 144 bits, to compare
+# after it, and an eye window of 142 bits, longer than one PRBS7 period of 127.
 CLOCK_START = 0.8e-9
-LANE_BITS = 192
+LANE_BITS = 184
 EYE_START = 20e-9
 EYE_LATENCY = 128
 COMPARE_START = 20e-9

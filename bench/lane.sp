@@ -74,6 +74,8 @@ cwire_ckn ckn 0 200f
 
 .control
 set num_threads=1
+* Only the vectors that the bench reads are kept, not every node of the lane at every step.
+save v(fp) v(fn) v(xrx.slp) v(xrx.sln) v(xrx.cka) v(xrx.ckb) v(rck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck1g) v(np) v(nn) i(vtx) i(vck) i(vrx) i(vcl)
 run
 wrdata waves.txt v(fp,fn) v(xrx.slp,xrx.sln) v(xrx.cka) v(xrx.ckb) v(rck250) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ck1g) v(np,nn) v(fp) v(fn)
 wrdata supplies.txt i(vtx) i(vck) i(vrx) i(vcl)
