@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit 172db53 with nothing else running,
+CPU time of each bench and every simulation it ran, as printed by the bench (``cpu_s``) in the clean-clone CI run of commit fc82845 with nothing else running,
 on AMD EPYC, 8 cores. The table is written by ``python3 -m autswing.cputime`` from that run's folders;
 a fault's rows are the reruns of its row's bench in the planted copy.
 
@@ -17,17 +17,17 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - blocks
      - ff_n40C_1v89
      - 1
-     - 8.6
+     - 11.4
    * - sign-off
      - blocks
      - ss_125C_1v71
      - 1
-     - 7.0
+     - 9.6
    * - sign-off
      - blocks
      - tt_25C_1v80
      - 1
-     - 7.4
+     - 10.0
    * - sign-off
      - cmloop
      - ff_n40C_1v89
@@ -42,47 +42,47 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - cmloop
      - tt_25C_1v80
      - 1
-     - 0.7
+     - 0.9
    * - sign-off
      - lane
      - ff_n40C_1v89
      - 1
-     - 18.0
+     - 22.0
    * - sign-off
      - lane
      - ss_125C_1v71
      - 1
-     - 13.6
+     - 17.3
    * - sign-off
      - lane
      - tt_25C_1v80
      - 1
-     - 15.1
+     - 18.9
    * - sign-off
      - logic
      - tt_25C_1v80
      - 1
-     - 3.9
+     - 4.2
    * - sign-off
      - margins
      - ff_n40C_1v89
      - 1
-     - 14.3
+     - 15.1
    * - sign-off
      - margins
      - ss_125C_1v71
      - 1
-     - 12.5
+     - 12.8
    * - sign-off
      - margins
      - tt_25C_1v80
      - 1
-     - 10.7
+     - 10.8
    * - sign-off
      - offset
      - tt_25C_1v80
      - 30
-     - 33.5
+     - 42.1
    * - fault cm_amplifier_inputs
      - cmloop
      - ff_n40C_1v89
@@ -97,29 +97,29 @@ a fault's rows are the reruns of its row's bench in the planted copy.
      - cmloop
      - tt_25C_1v80
      - 1
-     - 1.0
+     - 0.9
    * - fault logic_wrap_rule
      - logic
      - tt_25C_1v80
      - 1
-     - 3.7
+     - 3.3
    * - fault slicer_trim_reversed
      - blocks
      - ff_n40C_1v89
      - 1
-     - 8.4
+     - 6.9
    * - fault slicer_trim_reversed
      - blocks
      - ss_125C_1v71
      - 1
-     - 7.8
+     - 7.2
    * - fault slicer_trim_reversed
      - blocks
      - tt_25C_1v80
      - 1
-     - 7.9
+     - 7.0
 
-In all 178 CPU minutes: sign-off 147, fault cm_amplifier_inputs 3, fault logic_wrap_rule 4, fault slicer_trim_reversed 24. The builds (netlists, layouts, Verilator) and the unit tests do not print their CPU time and are not in the table.
+In all 204 CPU minutes: sign-off 177, fault cm_amplifier_inputs 2, fault logic_wrap_rule 3, fault slicer_trim_reversed 21. The builds (netlists, layouts, Verilator) and the unit tests do not print their CPU time and are not in the table.
 
 The 15 costliest deck runs, each summed over corners and samples (ngspice's own CPU time):
 
@@ -133,60 +133,60 @@ The 15 costliest deck runs, each summed over corners and samples (ngspice's own 
    * - sign-off
      - offset
      - frontend
-     - 29.1
+     - 37.3
    * - sign-off
      - lane
      - lane
-     - 23.6
+     - 27.1
+   * - sign-off
+     - lane
+     - delay
+     - 7.9
+   * - sign-off
+     - blocks
+     - delay
+     - 7.8
    * - sign-off
      - margins
      - deser60
-     - 7.1
+     - 7.3
    * - sign-off
      - margins
      - deser2
-     - 7.0
-   * - fault slicer_trim_reversed
-     - blocks
-     - delay
-     - 5.8
-   * - sign-off
-     - blocks
-     - delay
-     - 5.2
+     - 7.3
    * - sign-off
      - lane
-     - delay
-     - 5.2
+     - params_pulse
+     - 5.4
+   * - sign-off
+     - blocks
+     - params_pulse
+     - 5.4
    * - sign-off
      - margins
      - powerup_data
-     - 5.1
+     - 5.4
+   * - fault slicer_trim_reversed
+     - blocks
+     - delay
+     - 4.8
+   * - sign-off
+     - blocks
+     - params_hysteresis
+     - 4.8
+   * - sign-off
+     - lane
+     - params_hysteresis
+     - 4.8
    * - fault slicer_trim_reversed
      - blocks
      - params_pulse
-     - 4.6
-   * - sign-off
-     - lane
-     - params_pulse
-     - 4.2
-   * - sign-off
-     - blocks
-     - params_pulse
-     - 4.2
-   * - sign-off
-     - margins
-     - slicer_trim
-     - 3.5
-   * - sign-off
-     - blocks
-     - params_hysteresis
-     - 3.3
-   * - sign-off
-     - lane
-     - params_hysteresis
-     - 3.2
+     - 4.3
    * - sign-off
      - blocks
      - params_clock
-     - 3.1
+     - 4.3
+   * - sign-off
+     - lane
+     - params_clock
+     - 4.2

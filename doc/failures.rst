@@ -181,6 +181,16 @@ Bench speed and design runs
   20 ps bound over 76 ns, of which reading costs 1.3 of 146 CPU s at ss; a 30 ps bound saved 13%
   and moved the 60 mV setup margin from 6.99 to 2.32 ps, and one deck for both amplitudes cost
   more than two. A 100 ps bound on the CM power-up moved its CM error from 2.74 to 4.91 mV.
+- **The lane transient near its floor.** Against the run's length of 20 ns of preamble, the
+  slicer clocks are still 4 to 14 ps early before 20 ns (later at ff), because the clock buffer
+  is AC-coupled, so the preamble stays. A 30 ps step bound, ``reltol=2e-3``, ``vntol=1e-5`` and
+  gear integration each moved single clock edges by 4.6 to 15 ps. The run keeps 144 compared
+  bits, the least whole number of words at or above 140, and saves only the vectors it reads.
+- **CPU time depends on the load.** In the clean-clone CI run of commit fc82845 the blocks decks
+  printed 31.0 CPU minutes in the sign-off stage, where eight benches run at once with up to four
+  decks each, and 21.1 in the fault stage after it, on the same decks; the delay deck printed
+  155 s at tt against about 100 s when fewer runs shared the machine. The CPU table of one run is
+  therefore compared with another only on the same load. Not mended.
 
 Offset bench
 ------------

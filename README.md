@@ -149,7 +149,7 @@ bench simulates rx_term, rx_preamp and rx_slicer extracted from their layouts an
 cell as its schematic (xschem netlists with junction areas, and estimated wire loads between
 the cells). Figures marked "model" come from the real-number model.
 The lane compares PRBS7 bits at the deserialiser's outputs after a 20 ns preamble, on the codes
-that the logic found on model lane 0 at the same corner; a run of 152 bits proves no low error
+that the logic found on model lane 0 at the same corner; a run of 144 bits proves no low error
 rate. A limit marked "plan" is a target of the architecture, and "project" a row of
 `signoff/autswing.toml` beside the specification's.
 
@@ -200,17 +200,17 @@ resolves later than its schematic, which the front-end and deserialiser decks sh
 
 ### Lane (transistors, with the aggressor switching)
 
-The clean-clone CI run of commit 37e5d49, with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
+The clean-clone CI run of commit fc82845, with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 152 | 0 / 152 | 0 / 152 | 0 errors in at least 127 |
-| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.89 | 159.7 / 0.85 | 159.4 / 0.92 | 30 mV and 0.6 UI at ss |
-| eye at the slicer input: height (mV) / width (UI) | 366.2 / 0.89 | 293.0 / 0.84 | 399.8 / 0.92 | |
+| PRBS7 bit errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | 0 errors in at least 127 |
+| eye at the receiver pads: height (mV) / width (UI) | 161.3 / 0.89 | 159.8 / 0.85 | 159.4 / 0.92 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 366.1 / 0.89 | 292.9 / 0.84 | 399.9 / 0.92 | |
 | model's eye at the slicer input, same bits and window (mV / UI) | 365.9 / 0.90 | 296.5 / 0.84 | 394.3 / 0.92 | |
-| model against transistors: height / width error (%) | 0.09 / 0.40 | 1.2 / 0.57 | 1.4 / 0.28 | 20 |
+| model against transistors: height / width error (%) | 0.06 / 0.40 | 1.2 / 0.57 | 1.4 / 0.28 | 20 |
 | codes from model lane 0: delay / even trim / odd trim | 32 / 32 / 32 | 9 / 32 / 32 | 56 / 32 / 32 | |
-| slicer decisions from the eye centre (UI) | 0.044 | 0.029 | 0.064 | 0.1 (project) |
+| slicer decisions from the eye centre (UI) | 0.045 | 0.029 | 0.064 | 0.1 (project) |
 | energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.39 | 2.95 | 3.92 | 16 at tt (stretch 10) |
 | of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.86 / 0.37 | 0.93 / 0.13 / 1.56 / 0.33 | 1.10 / 0.16 / 2.23 / 0.43 | |
 
@@ -310,10 +310,12 @@ not read a step above 2.5 mV.
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
 corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
-The clean-clone CI run of commit 172db53 took 29.1 minutes on 8 cores and its benches, fault
-reruns included, printed 178 CPU minutes against the plan's 150, without the flow (listed in
-`signoff/pending`); the runs of 12f33d2 and 37e5d49 printed 168 and 180, and decks that did not
-change printed 11 to 41% more in the run of 172db53 than in that of 12f33d2.
+The clean-clone CI run of commit fc82845 passed in 32.4 minutes on 8 cores, over the 30-minute
+aim, and its benches, fault reruns included, printed 204 CPU minutes against the plan's 150,
+without the flow (listed in `signoff/pending`, row ci-time); the runs of 12f33d2 and 172db53
+printed 168 and 178. The printed CPU time grows when more runs than cores share the machine:
+the blocks decks printed 31.0 CPU minutes in the sign-off stage, where eight benches run at once,
+and 21.1 in the fault stage after it.
 
 ## Notes on the figures
 
