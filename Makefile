@@ -106,14 +106,18 @@ lane: all
 	signoff sim signoff/autswing.toml lane --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
-# The drawn front end's short run goes beside the lane's, and its report follows.
+# The drawn front end's short run goes beside the lane's, and its report follows. signoff runs
+# up to JOBS benches at once, and each bench runs DECK_JOBS decks side by side: at four decks a
+# bench the machine held about four runs a core, and each deck printed up to half again the CPU
+# time that it printed with fewer runs beside it.
+DECK_JOBS ?= 2
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 	@signoff run -j 2 signoff/rx_frontend.toml > build/rx_frontend.log 2>&1 & front=$$!; \
-	  echo "signoff run -j $(JOBS) signoff/autswing.toml"; \
-	  signoff run -j $(JOBS) signoff/autswing.toml; lane=$$?; \
+	  echo "AUTSWING_JOBS=$(DECK_JOBS) signoff run -j $(JOBS) signoff/autswing.toml"; \
+	  AUTSWING_JOBS=$(DECK_JOBS) signoff run -j $(JOBS) signoff/autswing.toml; lane=$$?; \
 	  wait $$front; analog=$$?; \
 	  echo "signoff run -j 2 signoff/rx_frontend.toml"; cat build/rx_frontend.log; \
 	  test $$lane -eq 0 && test $$analog -eq 0
