@@ -189,8 +189,10 @@ Bench speed and design runs
 - **CPU time depends on the load.** In the clean-clone CI run of commit fc82845 the blocks decks
   printed 31.0 CPU minutes in the sign-off stage, where eight benches run at once with up to four
   decks each, and 21.1 in the fault stage after it, on the same decks; the delay deck printed
-  155 s at tt against about 100 s when fewer runs shared the machine. The CPU table of one run is
-  therefore compared with another only on the same load. Not mended.
+  155 s at tt against about 100 s when fewer runs shared the machine. CI now runs two decks a
+  bench: the run of commit 2dbbe9e printed 186 CPU minutes against 204, with the same figures to
+  the digit, but took 34.1 minutes against 32.4, because the last benches ran alone for longer.
+  The CPU table of one run is compared with another only on the same load.
 
 Offset bench
 ------------

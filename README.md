@@ -200,7 +200,7 @@ resolves later than its schematic, which the front-end and deserialiser decks sh
 
 ### Lane (transistors, with the aggressor switching)
 
-The clean-clone CI run of commit fc82845, with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
+The clean-clone CI run of commit 2dbbe9e (and the same figures in that of fc82845), with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
@@ -310,12 +310,13 @@ not read a step above 2.5 mV.
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
 corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
-The clean-clone CI run of commit fc82845 passed in 32.4 minutes on 8 cores, over the 30-minute
-aim, and its benches, fault reruns included, printed 204 CPU minutes against the plan's 150,
-without the flow (listed in `signoff/pending`, row ci-time); the runs of 12f33d2 and 172db53
-printed 168 and 178. The printed CPU time grows when more runs than cores share the machine:
-the blocks decks printed 31.0 CPU minutes in the sign-off stage, where eight benches run at once,
-and 21.1 in the fault stage after it.
+The clean-clone CI run of commit 2dbbe9e passed in 34.1 minutes on 8 cores, over the 30-minute
+aim, and its benches, fault reruns included, printed 186 CPU minutes against the plan's 150,
+without the flow (listed in `signoff/pending`, row ci-time); the runs of 12f33d2, 172db53 and
+fc82845 printed 168, 178 and 204. The printed CPU time grows when more runs than cores share the
+machine: in the run of fc82845, with four decks a bench, the blocks decks printed 31.0 CPU
+minutes in the sign-off stage, where eight benches run at once, and 21.1 in the fault stage
+after it. CI now runs two decks a bench, which printed less CPU time and took longer.
 
 ## Notes on the figures
 
