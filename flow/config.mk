@@ -70,27 +70,4 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # clkdlybuf4s15_1, a delay cell of about 0.8 ns at ss_100C_1v60 on every port.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
-# TIMING REPAIR
-# Sizing the mapped netlist before placement costs many minutes and little slack, so ABC's
-# buffers are removed and the placed netlist is repaired instead.
-export REMOVE_ABC_BUFFERS = 1
-export SKIP_LAST_GASP = 1
-
-# Every failing endpoint is repaired, not only the worst tenth, since the routed database is
-# judged at zero slack on every path.
-export TNS_END_PERCENT = 100
-
-# Repair after global routing is left out: on this design it costs as much as the repair
-# after the tree.
-export SKIP_INCREMENTAL_REPAIR = 1
-
-# conb_1 beside some cells breaks npc.2, so it is padded before every legalisation.
-export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
-
-# FINAL REPORT
-# No supply drop analysis: the grid is the platform's own and no figure reads it.
-export PWR_NETS_VOLTAGES =
-export GND_NETS_VOLTAGES =
+include $(FLOW_DIR)/common.mk

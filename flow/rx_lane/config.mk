@@ -54,18 +54,4 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:* -exclude top:*
 export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
 export MAX_ROUTING_LAYER = met4
 
-# TIMING REPAIR
-export REMOVE_ABC_BUFFERS = 1
-export SKIP_LAST_GASP = 1
-export TNS_END_PERCENT = 100
-export SKIP_INCREMENTAL_REPAIR = 1
-
-# conb_1 beside some cells breaks npc.2, so it is padded before every legalisation.
-export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
-
-# FINAL REPORT
-export PWR_NETS_VOLTAGES =
-export GND_NETS_VOLTAGES =
+include $(FLOW_DIR)/common.mk
