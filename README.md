@@ -110,7 +110,7 @@ power.
 | clock | period | note |
 |---|---|---|
 | clk | 8 ns | core, 125 MHz |
-| tx_clk | 4 ns, rising 2 ns after clk | TX word clock, mesochronous, at the phase `tx_gearbox` assumes; tx_word must change 0.2 to 2.5 ns after its rising edge, the falling edge of the serialiser's ck250 |
+| tx_clk | 4 ns, rising 2 ns after clk | TX word clock, mesochronous, at the phase `tx_gearbox` assumes; tx_word must change 0.2 to 2.5 ns after its rising edge, taken as the falling edge of the serialiser's ck250 (the phase is not stated in the architecture; see `signoff/pending`, tx-clock-phase) |
 | rx_clk0 to rx_clk7 | 4 ns | lane clocks; each `lane_fifo` crossing is bounded by one capture period with hold not checked |
 
 The flow does not yet fit CI, and its bench is not in `signoff/autswing.toml`. The last run
