@@ -249,7 +249,7 @@ among them the reset skews of 0, +-1,024 (train to the zero-skew codes), +-1,025
 | trim codes found | 19 to 41 | 22 to 39 | |
 | samples whose decision changes between the final code and its neighbour | 26 of 30 | 26 of 30 | listed in pending |
 | untrimmed sigma held to the model's nominal (mV) | 8.40 | 6.61 | 10 (project) |
-| clock duty error: mean / sigma / worst (ps) | 2.3 / 4.1 / 9.5 | | 50 (project) |
+| clock duty error: mean / sigma / worst (ps), 10 ps step bound, run of 2dbbe9e | 2.2 / 4.2 / 9.4 | | 50 (project) |
 | clock lane preamp DC offset at the pads, sigma (mV) | 4.24 | | 2 (plan), listed in pending |
 
 The bench reads each decision about 1 ns after its run's clock starts, so these are start-up
@@ -286,7 +286,7 @@ figures are from the clean-clone CI run of commit 37e5d49, with the three front-
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV), run of 172db53 | not run | 191 / 2.7 | 168 / -1.3 | 2000 ns, 20 mV (plan) |
 | serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | 0 errors (project) |
 | package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
-| clock buffer: duty (%) / power (mW) | 50.1 / 2.41 | 50.0 / 2.21 | 50.3 / 2.75 | 45 to 55 % (project) |
+| clock buffer: duty (%) / power (mW), 20 ps step bound, run of 2dbbe9e | 50.1 / 2.43 | 49.9 / 2.21 | 50.3 / 2.76 | 45 to 55 % (project) |
 | preamp gain at pad CM 300 / 400 mV, drawn slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
 | preamp bandwidth at pad CM 300 / 400 mV, drawn slicers as load (GHz) | 2.22 / 2.20 | 1.87 / 1.83 | 2.70 / 2.68 | |
 
@@ -352,8 +352,8 @@ after it. CI now runs two decks a bench, which printed less CPU time and took lo
   too wide (`doc/model.rst`).
 - The clock lane's preamp keeps 4.24 mV sigma of DC offset against the plan's 2 mV (2.92 mV
   before its load units were shortened). The clock buffer couples its input through capacitors,
-  so the DC offset does not reach the clock, and the duty error is 9.5 ps at worst against the
-  50 ps budget.
+  so the DC offset does not reach the clock, and the duty error is 9.4 ps at worst against the
+  50 ps budget (offset bench, clean-clone CI run of 2dbbe9e).
 - At the crossed corners (`doc/sweeps.rst`) the slicer's hysteresis at ss, -40 C, 1.71 V is
   about 12 mV and the deserialiser's 250 MHz clock stops there; these and the plan targets missed
   at other crossings are listed in `signoff/pending`. The crossings were run before the front end
