@@ -12,14 +12,16 @@ PERIOD = 1e-9
 # CODE SCHEDULE
 # Code 0 holds through the preamble, in which the AC-coupled clock buffer settles, then each
 # code holds for one window. Edges that enter the line in a window's first SETTLE are left out,
-# because the line's loads switch then; the rest are the code's own.
+# because the line's loads and bias are still moving then, so each code owns one clock period.
+# A 0.5 ns settle and a 15 ns preamble moved steps by up to 4 ps.
 PREAMBLE = 20e-9
-WINDOW = 3e-9
+WINDOW = 2e-9
 SETTLE = 1e-9
 CODES = 64
 # The run goes on past the last window for the longest delay through the line and splitter.
 TAIL = 4e-9
-TRAN_STEP = 10e-12
+# A 20 ps step bound moved steps by up to 1.1 ps against 10 ps, for 25% less time.
+TRAN_STEP = 20e-12
 
 WAVES = ["tx_pad", "rx_pad", "ckp", "ckn", "ckd", "cka", "ckb"]
 
@@ -48,7 +50,7 @@ def code_sources(vdd):
 
 
 def stimulus(vdd, codes, stop):
-    lines = [line for line in bench.clock_sources(vdd) if line.split()[0] in ("vck1g", "rck1g")]
+    lines = [line for line in bench.clock_sources(vdd) if line.split()[0] in ("vck1g", "rck1g", "vck1gb", "rck1gb")]
     lines.append(f"vcidle cidle_s 0 pwl(0 {vdd} {bench.CLOCK_START:.3e} {vdd} {bench.CLOCK_START + bench.SOURCE_EDGE:.3e} 0)")
     lines.append("rcidle cidle_s cidle 50")
     lines += bench.static_bits("c", codes.dac, 5, vdd) + bench.static_bits("t", codes.term, 3, vdd)

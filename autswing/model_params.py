@@ -343,7 +343,7 @@ def preamp(ctx, codes):
 # CLOCK PATHS
 def clock_stimulus(ctx, codes, stop):
     vdd = ctx.vdd
-    lines = [line for line in bench.clock_sources(vdd) if line.split()[0] in ("vck1g", "rck1g")]
+    lines = [line for line in bench.clock_sources(vdd) if line.split()[0] in ("vck1g", "rck1g", "vck1gb", "rck1gb")]
     lines.append(f"vrst rst_s 0 pwl(0 {vdd} 2e-9 {vdd} {2e-9 + bench.SOURCE_EDGE:.3e} 0)")
     lines.append("rrst rst_s rst 50")
     lines.append(f"vcidle cidle_s 0 pwl(0 {vdd} {bench.CLOCK_START:.3e} {vdd} {bench.CLOCK_START + bench.SOURCE_EDGE:.3e} 0)")

@@ -51,7 +51,7 @@ cload_q0 q0 0 5f
 cload_rck250 rck250 0 10f
 
 * CLOCK LANE
-xctx ck1g cidle c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
+xctx ck1g ck1gb cidle c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
 xcrx cfp cfn t2 t1 t0 ibias_cl ckp ckn vddcl 0 clock_rx
 
 * OTHER SEVEN LANES

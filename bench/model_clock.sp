@@ -11,7 +11,7 @@ ibias_rx vddrx ibias_rx 20u
 idelay_rx vddrx dbias_rx 20u
 
 * CLOCK LANE
-xctx ck1g cidle c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
+xctx ck1g ck1gb cidle c4 c3 c2 c1 c0 iref_cl cnp cnn vddcl 0 clock_tx
 xcch cnp cnn cfp cfn 0 channel2
 xcrx cfp cfn t2 t1 t0 ibias_cl ckp ckn vddcl 0 clock_rx
 
