@@ -11,12 +11,14 @@ PERIOD = 1e-9
 
 # CODE SCHEDULE
 # Code 0 holds through the preamble, in which the AC-coupled clock buffer settles, then each
-# code holds for one window. Edges that enter the line in a window's first SETTLE are left out,
-# because the line's loads and bias are still moving then, so each code owns one clock period.
-# A 0.5 ns settle and a 15 ns preamble moved steps by up to 4 ps.
+# code holds for one window. The code owns the clock period that enters the line SETTLE after
+# the change, once the line's loads and bias have settled, and that period must leave the line
+# before the next change, so the window also holds the line's longest delay. A 0.5 ns settle
+# and a 15 ns preamble moved steps by up to 4 ps.
 PREAMBLE = 20e-9
-WINDOW = 2e-9
 SETTLE = 1e-9
+LONGEST = 2.5e-9
+WINDOW = SETTLE + PERIOD + LONGEST
 CODES = 64
 # The run goes on past the last window for the longest delay through the line and splitter.
 TAIL = 4e-9
@@ -120,7 +122,8 @@ def one_pulse(leading, trailing, instant, period=PERIOD):
 
 def analyse(waves, vdd, windows, period=PERIOD):
     """Figures of the clock path. WINDOWS gives each code's (start, stop) for the input edges
-    that are its own. ckd follows ckp, cka follows ckd and ckb is its complement, so the even
+    that are its own and the instant of the next code change, which their output edges must
+    precede. ckd follows ckp, cka follows ckd and ckb is its complement, so the even
     slicer decides on ckb's falling edge and the odd slicer on cka's."""
     if len(windows) < 2:
         raise ClockPathError("a delay line needs at least two codes")
@@ -139,7 +142,7 @@ def analyse(waves, vdd, windows, period=PERIOD):
 
     lost_codes, lost_periods = 0, 0
     rise_delays, fall_delays, ckd_highs, spacings = [], [], [], []
-    for start, stop in windows:
+    for start, stop, change in windows:
         own = np.nonzero((ckp_rise >= start) & (ckp_rise < stop))[0]
         own_fall = np.nonzero((ckp_fall >= start) & (ckp_fall < stop))[0]
         if own.size == 0 or own_fall.size == 0:
@@ -158,6 +161,10 @@ def analyse(waves, vdd, windows, period=PERIOD):
                 continue
             ckd_highs.append(line_end - line)
             spacings.append(odd_end - even)
+        late = np.concatenate([out_rise[own], out_fall[own_fall]])
+        if np.any(late[~np.isnan(late)] >= change):
+            raise ClockPathError(f"an edge that entered the line before {stop * 1e9:.4g} ns left it after the next "
+                                 f"code change at {change * 1e9:.4g} ns: the window is shorter than the line's delay")
         lost_codes += int(lost > 0)
         lost_periods += lost
         pairs = own[~np.isnan(out_rise[own])]
@@ -196,7 +203,7 @@ def analyse(waves, vdd, windows, period=PERIOD):
 
 
 def code_windows():
-    return [(code_start(code) + SETTLE, code_start(code) + WINDOW) for code in range(CODES)]
+    return [(code_start(code) + SETTLE, code_start(code) + SETTLE + PERIOD, code_start(code + 1)) for code in range(CODES)]
 
 
 # BENCH

@@ -76,11 +76,16 @@ def test_clean_path_known_answers():
 
 
 def test_a_long_delay_and_a_short_high_time():
-    figures = clock_path.analyse(path(high=350e-12, delay=2.3e-9, step=20e-12), VDD, clock_path.code_windows())
+    figures = clock_path.analyse(path(high=350e-12, delay=1.6e-9, step=14e-12), VDD, clock_path.code_windows())
     assert figures["codes_lost"] == 0
-    assert figures["delay_rise_code0_ps"] == pytest.approx(2300, abs=1)
-    assert figures["delay_rise_range_ps"] == pytest.approx(1260, abs=1)
+    assert figures["delay_rise_code0_ps"] == pytest.approx(1600, abs=1)
+    assert figures["delay_rise_range_ps"] == pytest.approx(882, abs=1)
     assert figures["ckp_high_ps"] == pytest.approx(350, abs=1)
+
+
+def test_a_delay_that_outlasts_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        clock_path.analyse(path(delay=1.6e-9, step=20e-12), VDD, clock_path.code_windows())
 
 
 def test_a_lost_pulse_fails_its_code_alone():
