@@ -17,7 +17,7 @@ PERIOD = 1e-9
 # and a 15 ns preamble moved steps by up to 4 ps.
 PREAMBLE = 20e-9
 SETTLE = 1e-9
-LONGEST = 2.5e-9
+LONGEST = 3e-9
 WINDOW = SETTLE + PERIOD + LONGEST
 CODES = 64
 # The run goes on past the last window for the longest delay through the line and splitter.

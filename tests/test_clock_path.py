@@ -76,16 +76,17 @@ def test_clean_path_known_answers():
 
 
 def test_a_long_delay_and_a_short_high_time():
-    figures = clock_path.analyse(path(high=350e-12, delay=1.6e-9, step=14e-12), VDD, clock_path.code_windows())
+    delay = clock_path.LONGEST - 1e-9
+    figures = clock_path.analyse(path(high=350e-12, delay=delay, step=14e-12), VDD, clock_path.code_windows())
     assert figures["codes_lost"] == 0
-    assert figures["delay_rise_code0_ps"] == pytest.approx(1600, abs=1)
+    assert figures["delay_rise_code0_ps"] == pytest.approx(delay * 1e12, abs=1)
     assert figures["delay_rise_range_ps"] == pytest.approx(882, abs=1)
     assert figures["ckp_high_ps"] == pytest.approx(350, abs=1)
 
 
 def test_a_delay_that_outlasts_the_window_fails():
     with pytest.raises(measure.MeasureError):
-        clock_path.analyse(path(delay=1.6e-9, step=20e-12), VDD, clock_path.code_windows())
+        clock_path.analyse(path(delay=clock_path.LONGEST + 0.4e-9, step=10e-12), VDD, clock_path.code_windows())
 
 
 def test_a_lost_pulse_fails_its_code_alone():
@@ -139,10 +140,19 @@ def test_one_window_is_refused():
         clock_path.analyse(path(), VDD, clock_path.code_windows()[:1])
 
 
+def source_points(line):
+    values = [float(item) for item in line[line.index("(") + 1:line.index(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
 def test_code_sources_count_in_binary():
     lines = clock_path.code_sources(VDD)
     assert len(lines) == 12
-    top = next(line for line in lines if line.startswith("vdc5"))
-    # bit 5 rises once, at code 32
-    assert top.count(f"{VDD:.4g}") == 1
-    assert f"{clock_path.code_start(32) - 20e-12:.5e}" in top
+    for bit in range(6):
+        points = source_points(next(line for line in lines if line.startswith(f"vdc{bit} ")))
+        changes = [time for (time, level), (_, following) in zip(points, points[1:]) if level != following]
+        # bit k changes at every code that is a multiple of 2^k
+        assert len(changes) == 63 // (1 << bit)
+        assert changes[0] == pytest.approx(clock_path.code_start(1 << bit) - 20e-12)
+    top = source_points(next(line for line in lines if line.startswith("vdc5 ")))
+    assert [level for _, level in top] == [0, 0, VDD]
