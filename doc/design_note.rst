@@ -50,6 +50,17 @@ All four switches are NMOS. One complementary pair from ``tx_splitter`` drives t
 crossing set high so that the bridge is never left without a path, and the splitter's idle
 input turns all four on for zero differential output.
 
+Clock lane
+----------
+
+The clock lane carries the forwarded 1 GHz clock through the same bridge, pads and front end as
+a data lane. One splitter, whose arms differ (an inverter in one, a pass gate in the other),
+together with the skew of tx_clkbuf sent the clock 310 ps high of each 1,000 ps at ss, -40 C,
+1.71 V. The clock lane therefore drives each pair of bridge switches from the outp arm of its own
+``tx_splitter``, each fed from its own TX clock phase (ck1g and ck1gb). The two bridge inputs are
+mirror images, and the clock leaves the pads at the phases' duty at every corner. The data lane
+keeps its single splitter.
+
 Receiver
 --------
 
@@ -63,6 +74,9 @@ own skew and offset needs a sampler with a trim, so the receiver is now:
 - two PMOS-input StrongARM slicers with SR latches, one on each edge of the delayed half-rate
   clock, each with a 6-bit offset trim (R-2R ladders into a small trim pair);
 - a 1:8 deserialiser in which every 1:2 stage is clocked on the phase opposite its launch.
+- a 6-bit switched-load delay line of 24 current-starved stages (PMOS gate loads, top bits
+  thermometer-coded) for each lane's copy of the clock, whose nodes finish their swing within a
+  350 ps half period, so that a clock 15% off its duty still passes at every code.
 
 The slicers are PMOS-input because the preamplifier's output common mode must stay low enough
 for its PMOS pair at the slow corner, which leaves no window for an NMOS StrongARM over the

@@ -204,12 +204,13 @@ with one pointer count in Python, and nothing was simulated.
      - Logic cases ``reset_skew_p1536`` and ``reset_skew_m1536``, and the marker window of
        finding 26.
 
-Findings from the drawn front end
----------------------------------
+Findings from simulation
+------------------------
 
-These were found when the drawn cells were extracted and simulated, not in a review, and they
-changed the plan's front end in the same way as the findings above. They are numbered D1
-to D3 to keep them apart from the review findings that follow.
+These were found in simulation, not in a review (D1 to D3 when the drawn cells were extracted
+and simulated, D4 at a crossing of supply and temperature), and they changed the plan in the
+same way as the findings above. They are numbered D1 to D4 to keep them apart from the review
+findings that follow.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +260,11 @@ to D3 to keep them apart from the review findings that follow.
      - margins bench decks frontend300, frontend400 and deser2 (rows ``slicer_errors_small_*``,
        ``slicer_resolve_*``, ``deser_errors_2mv`` and ``deser_setup_margin_*``), listed in
        ``signoff/pending``; see findings 19 to 22.
+   * - D4
+     - At ss, -40 C, 1.71 V the clock lane sent the clock 310 ps high and rx_delay lost 20 codes.
+     - rows 1, 5
+     - Pseudo-differential clock transmitter; rx_delay of 24 wider-starved stages.
+     - ``clock_path_*`` rows at every crossing.
 
 Fourth review
 -------------

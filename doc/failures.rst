@@ -73,6 +73,23 @@ Receive clock path
 - **Bench artefact after a code change.** The first edge after a code change came 4 or 22 ps
   off, because the shared starving bias takes about 1 ns to recover. The bench now idles one
   window and lets 1 ns pass before the measured edge.
+- **Forwarded clock lost at ss, -40 C, 1.71 V.** The clock lane's single splitter and
+  tx_clkbuf (rising edge 251 ps, falling 137 ps there) sent the clock 310 ps high of each
+  1,000 ps, clk_buffer handed 575 ps to the delay lines, and rx_delay's 18 starved stages, whose
+  nodes ended each swing with a slow tail at 1.71 V, shrank or widened the pulse further at
+  every stage, so 20 codes lost periods. The delay-line deck drove an ideal 50% clock and the
+  lane ran only at the locked corners, where ckp stayed near 50%. The clock lane now drives each
+  bridge input from its own splitter arm and TX clock phase, tx_clkbuf's rise and fall are
+  within 15 ps, and rx_delay has 24 stages at 100 uA with starving devices eight times wider.
+- **Delay-line cures that did not work.** Doubling or tripling current and loads left the
+  1.68 um switches unable to pass the current at ss, 125 C; scaling switches too only made a
+  parallel copy; a restoring inverter after every starved stage or every second one still lost
+  the clock at code 63; 28 and 32 stages gained little; a line with fewer loads met the duty
+  but had 361 ps of range at ff.
+- **tx_clkbuf sizes that did not work.** Scaling both stages by 1.5 at the same ratio still
+  left a 5.5 ps gap at ss, -40 C; a long first stage or a weak first pull-up moved the skew at
+  every corner alike and overlapped the bridge inputs by up to 232 ps when hot; full equal
+  fan-out cost 18 to 27% more than the 0.3 mW budget.
 - **PMOS input pair starved at 0.5 V.** pfet_01v8 at L = 0.5 um needs about 1.2 V of source-gate
   voltage at 20 uA, and pfet_01v8_lvt needs L of at least 0.35 um, so the first clock buffer
   draft had 625 ps of delay and 53 to 58% duty. The buffer now AC-couples each input through a
@@ -168,6 +185,11 @@ Bench speed and design runs
   singular-matrix warnings at ff, which the log check fails; in the swing deck it cost 14 to 21%
   more at ss and tt; in the trim deck it moved the ss trim step by 0.0012 mV. Only the preamp deck
   uses it (fewer Newton iterations at tt and ff, more at ss).
+- **Clock-path windows shorter than the line.** With 2 ns a code the period that a code owns
+  left the line after the next change, and the steps read -15 to -91 ps. The window now holds
+  the line's longest delay, and the bench fails if an owned edge leaves after the next change.
+  At ss, -40 C, KLU printed a singular matrix at rx_delay's segment node seg2 at the operating
+  point; ``rshunt=1e12`` removed it without moving a figure.
 - **KLU in the clock-buffer deck.** Every run printed a singular matrix at rx_delay's segment
   node ``xp8.seg2``, which the deck check fails; the figures alone had looked the same. The deck
   keeps the default solver, at a 20 ps step bound, which moves the duty cycle by at most 0.06%.

@@ -27,7 +27,8 @@ budget (see Flow below and `signoff/pending`).
  d[7:0] @250M -> tx_serializer 8:1 -> tx_splitter -> tx_bridge ==pad== channel4 ==pad== rx_term -> rx_preamp -> rx_slicer x2 -> rx_deser 1:8 -> q[7:0], ck250
                  (tx_mux2 x7,                        ^ tx_dac 5b  (aggressor        3b trim ^                 even/odd ^ 6b trim
                   tx_clkbuf x6 on their own supply)  ^ tx_vref     pair beside)                                         ^ tx_splitter (clock phases)
- clock lane: tx_clkbuf -> tx_splitter -> tx_bridge ==pad== channel2 ==pad== rx_term -> rx_preamp -> clk_buffer --(8 lanes)--> rx_delay 6b --^
+ clock lane: tx_clkbuf x2 -> tx_splitter x2 -> tx_bridge ==pad== channel2 ==pad== rx_term -> rx_preamp -> clk_buffer --(8 lanes)--> rx_delay 6b --^
+             (ck1g and ck1gb, one outp arm to each bridge input)
 ```
 
 | level | file | contents |
@@ -40,7 +41,7 @@ budget (see Flow below and `signoff/pending`).
 | model | `model/*.sv` | one lane (`lane_model`), the statistical eye and waveform (`lane_eye`), its own checks (`lane_check`) |
 | logic bench | `tb/tb_autswing.sv`, `tb/tb_reset.sv` | self-checking bench around eight model lanes (Verilator), reset test (Icarus) |
 | benches | `bench/*.sp` | plain ngspice decks; `bench/lane.sp` is the whole lane, `bench/model_*.sp` measure the model's parameters |
-| bench scripts | `autswing/bench.py`, `autswing/offset.py`, `autswing/logic.py` | the `blocks`, `lane`, `offset` and `logic` command benches of `signoff/autswing.toml` |
+| bench scripts | `autswing/bench.py`, `autswing/clock_path.py`, `autswing/offset.py`, `autswing/logic.py` | the `blocks`, `lane`, `margins`, `cmloop`, `clockpath`, `offset` and `logic` command benches of `signoff/autswing.toml` |
 | model runs | `autswing/model_params.py`, `autswing/model_runs.py` | parameter measurement at the corner, training, statistical eye and waveform |
 | measurements | `autswing/measure.py` | bit compare, eye, far-end levels, energy, delay steps |
 
@@ -385,6 +386,8 @@ make lane CORNER=tt_25C_1v80     # the transistor lane at one corner (about 14 C
 make blocks CORNER=ss_125C_1v71  # trims, delay table, model parameters and training at one corner
 make margins CORNER=ss_125C_1v71 # the block-margin decks at one corner
 make cmloop CORNER=ff_n40C_1v89  # the CM loop's .ac run and idle power-up at one corner
+signoff sim signoff/autswing.toml clockpath --corner ss_125C_1v71 --at temp=-40 --at vdd=1.71
+                                 # the forwarded clock through the delay line at one crossing
 make flow                        # the logic through the stock OpenROAD flow (outside CI, see Flow)
 make sweeps                      # the blocks bench at the crossed corners, into doc/sweeps.rst (outside CI)
 make test                        # unit tests, then signoff run on both configurations
