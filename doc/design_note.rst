@@ -12,9 +12,12 @@ Swing and current
 -----------------
 
 - The far-end swing stays at 80 mV (0.8 mA into 100 ohm), the original's low-swing point.
-- The current is no longer fixed. A 5-bit DAC (``tx_dac``) sets it from the bench reference,
-  0.48 mA plus 20 uA a code, and each corner is trimmed in two steps: the termination code
-  nearest 100 ohm, then the DAC code nearest 80 mV at the far-end pads. The package line has
+- The current is no longer fixed. A 5-bit DAC (``tx_dac``) sets it from the bench reference
+  (20 uA into iref, constant over temperature and supply), 0.48 mA plus 20 uA a code, and each
+  corner is trimmed in two steps: the termination code nearest 100 ohm, then the DAC code nearest
+  80 mV at the far-end pads. The swing row is met with codes found at the temperature and supply
+  where the part runs; codes found once at 25 C, 1.80 V and held give 90.0 mV on a typical part
+  at 125 C, 1.89 V, above the specification's 89.6 mV (README, Bias and trim). The package line has
   about 38 ohm of resistance a conductor, which a current-mode driver does not see in the
   far-end swing, but res_high_po spreads by about 20% over the corners, so the termination must
   be trimmed first.

@@ -80,21 +80,43 @@ word, and lane-to-lane alignment on the marker with one common valid. A lane who
 scan or marker fails is flagged and masked.
 
 The receiver's timeline allows a reset skew of up to G = 1,024 core cycles against the
-transmitter. Every lane's pipeline latency from the transmitter's marker cycle to the receiver
-cycle that takes it was measured at zero skew as 9 cycles (logic bench case `reset_skew_0`), so
-L_min = L_max = 9 and the spread dL is 0. The marker must arrive at the receiver's own cycle
-between 16,383 + L_max - G and 16,383 + L_min + G, and the delay-code scan runs from
-4,096 + G + L_max to 12,288 - G + L_min, so no code is scanned on idle or framing words at any
-skew that is taken. Every lane trains for a skew up to G - dL and every lane flags beyond G.
+transmitter. The pipeline latency from the transmitter's marker cycle to the receiver cycle that
+takes it was measured as 9 cycles on nominal model lanes at zero skew (logic bench case
+`reset_skew_0`), and the logic takes L_min = L_max = 9, so its spread dL is 0. The marker must
+arrive at the receiver's own cycle between 16,383 + L_max - G and 16,383 + L_min + G, and the
+delay-code scan runs from 4,096 + G + L_max to 12,288 - G + L_min, so no code is scanned on idle
+or framing words at any skew that is taken. A lane that takes the marker a word or two later
+than that, because of its skew, its delay code or the deserialiser's phase after reset, is
+flagged at a reset skew of G. The skew that every lane takes is therefore G less the lanes' real
+latency spread, not G itself.
 
 | address | register |
 |---|---|
-| 0x00, 0x01, 0x02 | swing code (5 bits), termination code (3 bits), one UI in delay codes (per part, written once) |
+| 0x00, 0x01, 0x02 | swing code (5 bits), termination code (3 bits), one UI in delay codes (per part); the swing row is met with swing and termination codes found at the temperature and supply where the part runs (see Bias and trim) |
 | 0x03 | transmit and check patterns |
 | 0x04 to 0x09 | link status, flags, ready, trained, receive and transmit cycle counts |
 | 0x10 + 16 lane + 0 to 8 | even trim, odd trim, delay code, status, alignment, error count, transmit delay, even and odd centres |
 
 `doc/model.rst` describes the model, its parameters and the training run.
+
+### Bias and trim
+
+Each block takes its bias from a reference current into one pin:
+
+| pin | block | sets | current |
+|---|---|---|---|
+| iref | tx_lane, clock_tx | the bridge current through tx_dac, so the swing scales with it | 20 uA into the pin from the block's supply, constant over temperature and supply, as every bench applies it |
+| ibias | rx_lane, clock_rx | rx_preamp's bias | 20 uA into the pin from the block's supply, constant over temperature and supply, as every bench applies it |
+| dbias | rx_lane | rx_delay's starving current, and so its step and range | 20 uA into the pin from the block's supply, constant over temperature and supply, as every bench applies it |
+
+The swing and termination codes are trimmed at each corner and crossing where a bench runs:
+the termination code nearest 100 ohm, then the DAC code nearest 80 mV at the far-end pads. The
+swing row is met with codes found at the temperature and supply where the part runs. Codes found
+once at 25 C, 1.80 V and then held do not meet it: at tt the codes found there (termination 4,
+DAC 15, 80.7 mV) give 90.0 mV at 125 C, 1.89 V with a constant 20 uA reference, above the
+specification's 89.6 mV (design runs of `bench/swing.sp` with sign-off's header and the extracted
+rx_term at commit 7eadc00). The project has no run of a trim rule that holds over temperature
+and supply.
 
 ## Flow
 
