@@ -1,4 +1,6 @@
 forwarded clock from the clock lane through one lane's delay line, stepped over all 64 codes
+* The 1e12 ohm shunts remove KLU's singular matrix at rx_delay's segment node at the operating
+* point at -40 C, which the log check fails; they draw under 2 pA a node.
 .option klu rshunt=1e12
 .include stimulus.spice
 

@@ -1,5 +1,7 @@
 lane transient through pads and channel with the aggressor switching
-.option klu
+* The 1e12 ohm shunts keep the operating point's first Newton step from overflowing in
+* clk_buffer's bias resistor at ss, which the log check fails; they draw under 2 pA a node.
+.option klu rshunt=1e12
 .include stimulus.spice
 
 * SUPPLIES

@@ -332,7 +332,9 @@ not read a step above 2.5 mV.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason,
 in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench at the crossed
-corners (run before the front end was drawn) and `doc/cpu_time.rst` the CPU time of each bench.
+corners (run before the front end was drawn, and before rx_delay was rebuilt, so its delay rows
+are the old line's with an ideal clock; the rebuilt line at every crossing is in the clockpath
+table above) and `doc/cpu_time.rst` the CPU time of each bench.
 The clean-clone CI run of commit 2dbbe9e passed in 34.1 minutes on 8 cores, over the 30-minute
 aim, and its benches, fault reruns included, printed 186 CPU minutes against the plan's 150,
 without the flow (listed in `signoff/pending`, row ci-time); the runs of 12f33d2, 172db53 and
