@@ -575,26 +575,27 @@ def cmloop_bench(ctx):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("blocks", "lane", "margins", "cmloop"))
-    parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
-    args = parser.parse_args(argv)
-    ctx = context(args.corner)
+def report(label, ctx, measured):
+    """Print the figures of MEASURED(ctx) and the bench's CPU time; 1 when the bench failed."""
     try:
-        if args.mode == "margins":
-            figures = margins_bench(ctx)
-        elif args.mode == "cmloop":
-            figures = cmloop_bench(ctx)
-        else:
-            figures = model_bench(ctx, args.mode)
+        figures = measured(ctx)
     except (BenchError, measure.MeasureError) as error:
-        print(f"{args.mode} failed at {ctx.corner}: {error}", file=sys.stderr)
+        print(f"{label} failed at {ctx.corner}: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("blocks", "lane", "margins", "cmloop"))
+    parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
+    args = parser.parse_args(argv)
+    benches = {"margins": margins_bench, "cmloop": cmloop_bench}
+    measured = benches.get(args.mode, lambda ctx: model_bench(ctx, args.mode))
+    return report(args.mode, context(args.corner), measured)
 
 
 if __name__ == "__main__":

@@ -224,16 +224,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_25C_1v80", help="design runs outside sign-off")
     args = parser.parse_args(argv)
-    ctx = bench.context(args.corner)
-    try:
-        figures = clock_path(ctx)
-    except (bench.BenchError, measure.MeasureError) as error:
-        print(f"clock path failed at {ctx.corner}: {error}", file=sys.stderr)
-        return 1
-    figures["cpu_s"] = bench.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report("clock path", bench.context(args.corner), clock_path)
 
 
 if __name__ == "__main__":

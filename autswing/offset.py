@@ -125,15 +125,7 @@ def main(argv=None):
         ctx = bench.context(args.corner)
     else:
         ctx = design_context(args.corner, args.seed)
-    try:
-        figures = sample(ctx)
-    except (bench.BenchError, measure.MeasureError) as error:
-        print(f"offset failed at {ctx.corner}: {error}", file=sys.stderr)
-        return 1
-    figures["cpu_s"] = bench.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report("offset", ctx, sample)
 
 
 if __name__ == "__main__":
