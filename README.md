@@ -223,32 +223,77 @@ resolves later than its schematic, which the front-end and deserialiser decks sh
 
 ### Lane (transistors, with the aggressor switching)
 
-The clean-clone CI run of commit 2dbbe9e (and the same figures in that of fc82845), with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
+The clean-clone CI run of commit 7ba85e8, with rx_term, rx_preamp and rx_slicer extracted. The transient runs the KLU solver.
 
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | 0 errors in at least 127 |
-| eye at the receiver pads: height (mV) / width (UI) | 161.3 / 0.89 | 159.8 / 0.85 | 159.4 / 0.92 | 30 mV and 0.6 UI at ss |
-| eye at the slicer input: height (mV) / width (UI) | 366.1 / 0.89 | 292.9 / 0.84 | 399.9 / 0.92 | |
-| model's eye at the slicer input, same bits and window (mV / UI) | 365.9 / 0.90 | 296.5 / 0.84 | 394.3 / 0.92 | |
-| model against transistors: height / width error (%) | 0.06 / 0.40 | 1.2 / 0.57 | 1.4 / 0.28 | 20 |
-| codes from model lane 0: delay / even trim / odd trim | 32 / 32 / 32 | 9 / 32 / 32 | 56 / 32 / 32 | |
-| slicer decisions from the eye centre (UI) | 0.045 | 0.029 | 0.064 | 0.1 (project) |
-| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.39 | 2.95 | 3.92 | 16 at tt (stretch 10) |
-| of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.15 / 1.86 / 0.37 | 0.93 / 0.13 / 1.56 / 0.33 | 1.10 / 0.16 / 2.23 / 0.43 | |
+| eye at the receiver pads: height (mV) / width (UI) | 161.2 / 0.85 | 159.7 / 0.81 | 159.3 / 0.88 | 30 mV and 0.6 UI at ss |
+| eye at the slicer input: height (mV) / width (UI) | 354.4 / 0.85 | 291.2 / 0.80 | 406.2 / 0.88 | |
+| model's eye at the slicer input, same bits and window (mV / UI) | 362.6 / 0.85 | 293.8 / 0.81 | 394.0 / 0.88 | |
+| model against transistors: height / width error (%) | 2.3 / 0.07 | 0.89 / 0.75 | 3.0 / 0.38 | 20 |
+| codes from model lane 0: delay / even trim / odd trim | 10 / 32 / 32 | 14 / 32 / 32 | 48 / 32 / 32 | |
+| slicer decisions from the eye centre (UI) | 0.026 | 0.032 | 0.021 | 0.1 (project) |
+| energy per bit, data lane plus 1/8 clock lane (pJ/bit) | 3.46 | 3.07 | 4.08 | 16 at tt (stretch 10) |
+| of which TX / TX clock buffers / RX / clock lane over 8 | 1.01 / 0.16 / 1.91 / 0.39 | 0.93 / 0.15 / 1.66 / 0.34 | 1.10 / 0.17 / 2.35 / 0.45 | |
 
 The decision instant is the slicer's clock-pin falling edge plus its aperture offset measured
-at the corner (78, 85 and 59 ps).
+at the corner (78, 85 and 59 ps). The pad eye is 0.04 UI narrower at every corner than in the
+run of 2dbbe9e, because tx_clkbuf, resized for the clock lane, also clocks the serializer, whose
+rising edges now come 47 ps ahead of its falling ones at tt against 27 ps before (the model's TX
+edge shift below; listed in `signoff/pending`, row tx-clkbuf-shared).
+
+### Forwarded clock through the delay line (transistors, at every crossing)
+
+The `clockpath` bench sends the 1 GHz clock from clock_tx (ck1g and ck1gb through 50 ohm, 40 ps
+edges) through channel2 and clock_rx, with the swing and termination trimmed at the condition,
+into one lane's rx_delay and tx_splitter (the slicer phases, 57 fF each) and seven delay-line
+input stages on ckp. After a 20 ns preamble it steps the code from 0 to 63, 5 ns a code, and
+takes the clock period that enters the line 1 ns after each change. A code is lost when that
+period does not reach ckd, cka and ckb as one pulse each. The delays are those of ckd against
+ckp on each edge; at this 20 ps step bound single steps read within about 5 ps of a 10 ps run
+(design runs at ss, -40 C, 1.71 V), so the bench holds monotonicity and range but not the step.
+Clean-clone CI run of commit 7ba85e8, schematic clock path with the extracted front end:
+
+| condition | termination / DAC code | codes lost | TX pads / ckp high (ps) | ckd high (ps) | range rise / fall (ps) | monotonic | delay at code 0 (ps) | decision spacing error (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C, 1.80 V | 4 / 15 | 0 | 500 / 505 | 495 to 505 | 723 / 729 | yes | 1219 | 8 |
+| tt, -40 C, 1.71 V | 4 / 18 | 0 | 500 / 499 | 484 to 492 | 714 / 716 | yes | 1365 | 20 |
+| tt, -40 C, 1.89 V | 4 / 16 | 0 | 500 / 507 | 493 to 508 | 669 / 667 | yes | 1118 | 11 |
+| tt, 125 C, 1.71 V | 5 / 14 | 0 | 500 / 507 | 501 to 508 | 809 / 813 | yes | 1313 | 10 |
+| tt, 125 C, 1.89 V | 5 / 13 | 0 | 500 / 510 | 504 to 512 | 751 / 755 | yes | 1138 | 16 |
+| ss, -40 C, 1.71 V | 6 / 18 | 0 | 500 / 494 | 473 to 482 | 827 / 829 | yes | 1603 | 34 |
+| ss, -40 C, 1.89 V | 6 / 16 | 0 | 500 / 505 | 489 to 504 | 760 / 770 | yes | 1293 | 8 |
+| ss, 125 C, 1.71 V | 7 / 14 | 0 | 500 / 504 | 498 to 506 | 924 / 932 | yes | 1522 | 12 |
+| ss, 125 C, 1.89 V | 7 / 13 | 0 | 500 / 507 | 504 to 512 | 851 / 859 | yes | 1308 | 19 |
+| ff, -40 C, 1.71 V | 2 / 18 | 0 | 500 / 503 | 493 to 501 | 639 / 643 | yes | 1179 | 8 |
+| ff, -40 C, 1.89 V | 2 / 16 | 0 | 500 / 506 | 497 to 510 | 603 / 606 | yes | 992 | 14 |
+| ff, 125 C, 1.71 V | 3 / 15 | 0 | 500 / 512 | 506 to 514 | 729 / 732 | yes | 1148 | 14 |
+| ff, 125 C, 1.89 V | 3 / 13 | 0 | 500 / 513 | 509 to 518 | 680 / 688 | yes | 2010 | 21 |
+| limit | | 0 (project) | | | 500 (project) | yes (project) | | 10 (plan), listed in pending |
+
+ss and ff carry their resistor and capacitor corners (high and low). The decision spacing error
+is the odd slicer's decision (cka falling) less the even one's (ckb falling) less 500 ps; the
+phases still come from a transmitter splitter (row decision-spacing in `signoff/pending`). At
+ss, -40 C, 1.71 V the design before this clock_tx and rx_delay lost 20 of the 64 codes on the
+same bench, with the TX pads 310 ps and ckp 575 ps high (design run of `signoff sim` at commit
+70caa7a). rx_delay alone, from an ideal 1 GHz clock through 50 ohm with 350 or 650 ps of high time,
+passes codes 0, 31, 32 and 63 at these 13 conditions, and every code in stepped runs at ss,
+125 C and -40 C, 1.71 V and at ff, -40 C, 1.89 V (design runs on the cell of commit fbb4411);
+at code 63 at ss it widens a duty error by up to 1.6 times.
 
 ### Training and model
 
+The clean-clone CI run of commit 7ba85e8 (blocks bench, model parameters from the transistor
+decks at each corner).
+
 | figure | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
 |---|---|---|---|---|
-| training cycles of eight lanes (model), run of 172db53 | 8,832 | 8,837 | 8,879 | 20,000 |
-| eye width at 1e-12, estimate (model) | 0.879 | 0.820 | 0.908 | 0.5 (stretch) |
-| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.60 / 0.38 | 0.66 / 0.56 | 0.54 / 0.29 | |
-| one UI in delay codes (per-part register) | 36.7 | 32.4 | 40.7 | |
-| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -26.8 / -27.1 / -2.2 | -17.0 / -60.7 / -2.6 | -27.1 / -15.1 / -1.5 | |
+| training cycles of eight lanes (model) | 8,925 | 8,869 | 9,046 | 20,000 |
+| eye width at 1e-12, estimate (model) | 0.835 | 0.782 | 0.863 | 0.5 (stretch) |
+| noise / jitter the estimate assumes (mV rms at the slicer input / ps rms) | 0.60 / 0.37 | 0.66 / 0.59 | 0.54 / 0.27 | |
+| one UI in delay codes (per-part register) | 43.4 | 33.9 | 51.9 | |
+| TX edge shifts: rise against fall / edge after one UI / odd launch (ps) | -47.0 / -29.2 / -1.9 | -32.3 / -65.0 / -1.8 | -47.4 / -17.2 / -1.8 | |
 
 Lanes 1 to 7 of the training run carry offsets of a nominal 10 mV sigma at the pads, times the
 corner's preamp gain, and skews within +-150 ps. The logic bench (`logic`, RTL around eight model
@@ -291,9 +336,9 @@ figures are from the clean-clone CI run of commit 37e5d49, with the three front-
 | far-end common mode (mV) | 349.5 | 344.6 | 361.9 | 300 to 400 |
 | trim codes: termination / DAC | 4 / 15 | 7 / 14 | 2 / 16 | |
 | termination after trim (ohm) | 101.1 | 102.2 | 97.1 | |
-| delay line, rising edge: largest / smallest step (ps) | 19.8 / 10.7 | 21.8 / 10.8 | 17.1 / 9.2 | 25 at ss, 0 and above |
-| delay line, rising edge: range, code 0 to 63 (ps) | 858 | 973 | 774 | 500 at ff |
-| delay line, falling edge: largest / smallest step / range (ps) | 17.7 / 11.8 / 854 | 18.8 / 7.9 / 944 | 16.8 / 8.1 / 780 | |
+| delay line, rising edge: largest / smallest step (ps), run of 7ba85e8 | 12.9 / 10.7 | 17.3 / 13.7 | 12.1 / 8.2 | 25 at ss, 0 and above |
+| delay line, rising edge: range, code 0 to 63 (ps), run of 7ba85e8 | 726 | 929 | 607 | 500 at ff |
+| delay line, falling edge: largest / smallest step / range (ps), run of 7ba85e8 | 12.4 / 10.5 / 732 | 15.7 / 13.7 / 935 | 10.7 / 7.8 / 612 | |
 | slicer hysteresis, drawn (model parameter, mV), run of 172db53 | 0.45 | 0.65 | 0.30 | 1 |
 
 | margins | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | limit |
@@ -307,7 +352,7 @@ figures are from the clean-clone CI run of commit 37e5d49, with the three front-
 | deserialiser, 2 mV slicer input: errors / least setup / hold margin (ps), run of 172db53 | 0 / 38 / 294 | 24 / -94 / 393 | 0 / 156 / 236 | 50 ps (project), listed in pending |
 | deserialiser, 60 / 2 mV: least setup slack as pin separation (ps), run of 172db53 | 212 / 138 | 136 / 33 | 276 / 230 | |
 | CM power-up from 0 V, PRBS7: settling (ns) / error (mV), run of 172db53 | not run | 191 / 2.7 | 168 / -1.3 | 2000 ns, 20 mV (plan) |
-| serializer: errors in 128 bits / clock to q (ps) | 0 / 300 | 0 / 388 | 0 / 242 | 0 errors (project) |
+| serializer: errors in 128 bits / clock to q (ps), run of 7ba85e8 | 0 / 292 | 0 / 378 | 0 / 235 | 0 errors (project) |
 | package loss at 1 GHz, channel alone / with a pad at each end (dB) | 4.00 / 4.03 | 4.00 / 4.04 | 4.00 / 4.03 | 4.0 fitted |
 | clock buffer: duty (%) / power (mW), 20 ps step bound, run of 2dbbe9e | 50.1 / 2.43 | 49.9 / 2.21 | 50.3 / 2.76 | 45 to 55 % (project) |
 | preamp gain at pad CM 300 / 400 mV, drawn slicers as load | 2.32 / 2.36 | 2.01 / 2.08 | 2.53 / 2.56 | 2 (plan) |
@@ -335,13 +380,15 @@ in `signoff/pending`, which CI prints. `doc/sweeps.rst` holds the blocks bench a
 corners (run before the front end was drawn, and before rx_delay was rebuilt, so its delay rows
 are the old line's with an ideal clock; the rebuilt line at every crossing is in the clockpath
 table above) and `doc/cpu_time.rst` the CPU time of each bench.
-The clean-clone CI run of commit 2dbbe9e passed in 34.1 minutes on 8 cores, over the 30-minute
-aim, and its benches, fault reruns included, printed 186 CPU minutes against the plan's 150,
-without the flow (listed in `signoff/pending`, row ci-time); the runs of 12f33d2, 172db53 and
-fc82845 printed 168, 178 and 204. The printed CPU time grows when more runs than cores share the
-machine: in the run of fc82845, with four decks a bench, the blocks decks printed 31.0 CPU
-minutes in the sign-off stage, where eight benches run at once, and 21.1 in the fault stage
-after it. CI now runs two decks a bench, which printed less CPU time and took longer.
+The clean-clone CI run of commit 7ba85e8 passed in 22.8 minutes on 8 cores (AMD EPYC) with
+nothing else running, and its benches, fault reruns included, printed 128 CPU minutes, of which
+the clockpath bench's 13 runs took 37.5; the flow is not in it (listed in `signoff/pending`, row
+ci-time). The other benches printed 91 CPU minutes, against 186 in 34.1 minutes for the
+run of 2dbbe9e with much the same decks, so this host ran about twice as fast as that one, as
+hosts did in review finding 40. The printed CPU time also grows when
+more runs than cores share the machine: in the run of fc82845, with four decks a bench, the
+blocks decks printed 31.0 CPU minutes in the sign-off stage, where eight benches run at once, and
+21.1 in the fault stage after it. CI runs two decks a bench.
 
 ## Notes on the figures
 
@@ -372,7 +419,7 @@ after it. CI now runs two decks a bench, which printed less CPU time and took lo
   even and 4 odd samples of 30 the decision did not change between the final code and its
   neighbour, which the logic's check would flag; the offset after trim is within the limit in
   every sample. This stays listed until it is understood.
-- The model's slicer-input eye agrees with the transistors' within 2% because it carries three
+- The model's slicer-input eye agrees with the transistors' within 3% because it carries three
   edge shifts of the transmitter measured at the corner; a plain pulse-response sum was 0.07 UI
   too wide (`doc/model.rst`).
 - The clock lane's preamp keeps 4.24 mV sigma of DC offset against the plan's 2 mV (2.92 mV
