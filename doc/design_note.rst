@@ -79,7 +79,8 @@ own skew and offset needs a sampler with a trim, so the receiver is now:
 - a 1:8 deserialiser in which every 1:2 stage is clocked on the phase opposite its launch.
 - a 6-bit switched-load delay line of 24 current-starved stages (PMOS gate loads, top bits
   thermometer-coded) for each lane's copy of the clock, whose nodes finish their swing within a
-  350 ps half period, so that a clock 15% off its duty still passes at every code.
+  350 ps half period, so that a clock 15% off its duty still passes (README, Forwarded clock
+  through the delay line).
 
 The slicers are PMOS-input because the preamplifier's output common mode must stay low enough
 for its PMOS pair at the slow corner, which leaves no window for an NMOS StrongARM over the
