@@ -18,8 +18,9 @@ xcch cnp cnn cfp cfn 0 channel2
 xcrx cfp cfn t2 t1 t0 ibias_cl ckp ckn vddcl 0 clock_rx
 
 * DATA LANE CLOCK PATH
-* rx_lane's delay line and phase splitter with its wire estimates. Each phase carries one
-* slicer clock pin, the first divider of its deserialiser tree and its wire.
+* rx_lane's delay line and phase splitter with its wire estimates. Each phase stands for one
+* slicer clock pin, the first divider of its deserialiser tree and 12 fF of wire by a lumped
+* 57 fF, not by those cells.
 xdelay ckp ckd dc5 dc4 dc3 dc2 dc1 dc0 dbias_rx vddrx 0 rx_delay
 xphase ckd 0 cka ckb vddrx 0 tx_splitter
 cwire_ckd ckd 0 10f

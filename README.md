@@ -247,8 +247,10 @@ edge shift below; listed in `signoff/pending`, row tx-clkbuf-shared).
 
 The `clockpath` bench sends the 1 GHz clock from clock_tx (ck1g and ck1gb through 50 ohm, 40 ps
 edges) through channel2 and clock_rx, with the swing and termination trimmed at the condition,
-into one lane's rx_delay and tx_splitter (the slicer phases, 57 fF each) and seven delay-line
-input stages on ckp. After a 20 ns preamble it steps the code from 0 to 63, 5 ns a code, and
+into one lane's rx_delay and tx_splitter (the slicer phases, each loaded by a lumped 57 fF for
+the slicer clock pin, first divider and wire) and seven delay-line input stages on ckp. The codes
+change at fixed instants; the periods each code owns are picked from the measured ckp edges, and
+the bench fails if one leaves the line after the next change. After a 20 ns preamble it steps the code from 0 to 63, 5 ns a code, and
 takes the clock period that enters the line 1 ns after each change. A code is lost when that
 period does not reach ckd, cka and ckb as one pulse each. The delays are those of ckd against
 ckp on each edge; at this 20 ps step bound single steps read within about 5 ps of a 10 ps run
